@@ -1,0 +1,48 @@
+COSIM_DIR := build/cosim
+LOGIC_DIR := build/logic
+COSIM_LIB := $(COSIM_DIR)/macula_cal_cosim.so
+CAL_RTL   := rtl/macula_cal.sv
+COSIM_RTL := rtl/macula_cal_cosim.sv $(CAL_RTL)
+
+.PHONY: all cosim test test-logic test-unit clean
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its library after a .v argument, refuses to run beside an old
+# inputs.h and writes into the current directory, so it runs in an empty
+# directory and the library is renamed. The grep fails the build if Verilator
+# ever emits the two output vectors in another order.
+$(COSIM_LIB): $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)/vlnggen
+	mkdir -p $(COSIM_DIR)/vlnggen
+	cd $(COSIM_DIR)/vlnggen && ngspice vlnggen -- --top-module macula_cal_cosim \
+		$(abspath $(COSIM_RTL)) > ../vlnggen.log 2>&1
+	tr -d '\n' < $(COSIM_DIR)/vlnggen/_obj_dir/outputs.h \
+		| grep -q 'VL_DATA(,d_out_upper,24,0)VL_DATA(,d_out_lower,24,0)'
+	mv $(COSIM_DIR)/vlnggen/.so $@
+
+test: test-logic test-unit
+
+test-logic: $(LOGIC_DIR)/macula_cal_tb.log $(COSIM_DIR)/macula_cal_cosim.log
+
+$(LOGIC_DIR)/macula_cal_tb.log: $(CAL_RTL) tests/logic/macula_cal_tb.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/macula_cal_tb.vvp $^
+	vvp -n $(LOGIC_DIR)/macula_cal_tb.vvp > $@.run
+	cat $@.run
+	grep -q ' passed, 0 failed$$' $@.run
+	mv $@.run $@
+
+$(COSIM_DIR)/macula_cal_cosim.log: $(COSIM_LIB) tests/cosim/macula_cal_cosim.spice
+	ngspice -b tests/cosim/macula_cal_cosim.spice > $@.run 2>&1
+	grep -E 'passed|miss' $@.run
+	grep -q ' passed, 0 failed$$' $@.run
+	mv $@.run $@
+
+test-unit:
+	python3 tests/run_unit.py
+
+clean:
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR)

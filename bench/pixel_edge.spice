@@ -1,0 +1,135 @@
+macula-trim pixel request edge, reset and firing time
+
+.include bench/receiver.spice
+
+* receiver that acknowledges about 1 us late
+.subckt receiver_late req_n ack vdd vss
+Rpull vdd req_n 100k
+Cline req_n vss 200f
+Aseen [req_n] [seen] seen_bridge
+Aack seen ack_digital ack_delay
+Aout [ack_digital] [ack] ack_bridge
+.model seen_bridge adc_bridge(in_low={0.49*vdd} in_high={0.51*vdd})
+.model ack_delay d_inverter(rise_delay=1u fall_delay=20n)
+.model ack_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.ends receiver_late
+
+* supplies
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* reference current with its source impedance
+Iref avdd iref 6n
+Rref avdd iref 100G
+Cref iref 0 100f
+
+* mid code through kit buffers
+Vcode_low code_low 0 0
+Vcode_high code_high 0 {dvdd}
+Rcode0 code_low code0 1k
+Rcode1 code_low code1 1k
+Rcode2 code_low code2 1k
+Rcode3 code_low code3 1k
+Rcode4 code_high code4 1k
+Xbuf0 trim0 code0 dvdd 0 sg13g2_buf_1
+Xbuf1 trim1 code1 dvdd 0 sg13g2_buf_1
+Xbuf2 trim2 code2 dvdd 0 sg13g2_buf_1
+Xbuf3 trim3 code3 dvdd 0 sg13g2_buf_1
+Xbuf4 trim4 code4 dvdd 0 sg13g2_buf_1
+
+Xbias avdd 0 iref vbn vcn vbn_starve vrefr macula_bias
+
+* 100 pA with the normal acknowledge
+Xdiode_normal 0 pd_normal dantenna w=10u l=10u
+Ipd_normal pd_normal 0 100p
+Xnormal avdd 0 pd_normal ack_normal req_normal vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+Xreceiver_normal req_normal ack_normal dvdd 0 receiver
+
+* 100 pA with the late acknowledge
+Xdiode_late 0 pd_late dantenna w=10u l=10u
+Ipd_late pd_late 0 100p
+Xlate avdd 0 pd_late ack_late req_late vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+Xreceiver_late req_late ack_late dvdd 0 receiver_late
+
+* 10 nA with the normal acknowledge
+Xdiode_bright 0 pd_bright dantenna w=10u l=10u
+Ipd_bright pd_bright 0 10n
+Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+Xreceiver_bright req_bright ack_bright dvdd 0 receiver
+
+* threshold probe
+* With ack held high the pixel settles where its reset stack just balances the input, which is the
+* switching point of the first inverter. The probe is read at the operating point and its input is
+* removed for the transient.
+Xdiode_probe 0 pd_probe dantenna w=10u l=10u
+Ipd_probe pd_probe 0 100p
+Vack_probe ack_probe_in 0 {dvdd}
+Xbuf_probe ack_probe ack_probe_in dvdd 0 sg13g2_buf_1
+Xprobe avdd 0 pd_probe ack_probe req_probe vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+Rpull_probe dvdd req_probe 100k
+
+.ic v(xnormal.vmem)={0.62*vdd} v(xlate.vmem)={0.62*vdd} v(xbright.vmem)={0.62*vdd}
+
+.control
+op
+let threshold = v(xprobe.vmem)
+let supply = v(dvdd)
+set threshold = "$&threshold"
+set supply = "$&supply"
+alter Ipd_probe dc = 0
+
+save req_normal req_late ack_normal ack_late xnormal.vmem xnormal.vout xnormal.gate xlate.gate xbright.vmem xbright.vout xbright.starved xnormal.starved xlate.vmem xlate.vout xlate.starved
+tran 1n 30u 0 100n
+let vthr = $threshold
+let half = $supply / 2
+let level90 = $supply * 0.9
+let level10 = $supply * 0.1
+
+* request edge at 100 pA
+meas tran edge_start when v(req_normal)=$&level90 fall=1
+meas tran edge_end when v(req_normal)=$&level10 fall=1
+let req_fall = (edge_end - edge_start) * 1e9
+echo "req_fall_ns = $&req_fall"
+
+* firing time
+meas tran cross_normal when v(xnormal.vmem)=$&vthr rise=1
+meas tran fire_normal when v(xnormal.vout)=$&half rise=1
+meas tran cross_bright when v(xbright.vmem)=$&vthr rise=1
+meas tran fire_bright when v(xbright.vout)=$&half rise=1
+let fire_100p = (fire_normal - cross_normal) * 1e9
+let fire_10n = (fire_bright - cross_bright) * 1e9
+echo "t_fire_100p_ns = $&fire_100p"
+echo "t_fire_10n_ns = $&fire_10n"
+
+* reset from ack to the driver gate falling
+meas tran ack_normal_rise when v(ack_normal)=$&half rise=1
+meas tran release_normal when v(xnormal.gate)=$&half fall=1
+meas tran ack_late_rise when v(ack_late)=$&half rise=1
+meas tran release_late when v(xlate.gate)=$&half fall=1
+let reset_normal = (release_normal - ack_normal_rise) * 1e9
+let reset_late = (release_late - ack_late_rise) * 1e9
+let reset = max(reset_normal, reset_late)
+echo "reset_normal_ns = $&reset_normal"
+echo "reset_late_ns = $&reset_late"
+echo "reset_ns = $&reset"
+
+* request held through the late acknowledge
+meas tran late_fall when v(req_late)=$&half fall=1
+let hold_from = late_fall + 10e-9
+meas tran late_peak max v(req_late) from=$&hold_from to=$&ack_late_rise
+let held = late_peak < half
+echo "req_held = $&held"
+
+* overshoot and charge per period
+meas tran stop_time when v(xnormal.vout)=$&level90 fall=1
+meas tran vmem_stop find v(xnormal.vmem) at=$&stop_time
+let settled = release_normal + 200e-9
+meas tran vmem_low find v(xnormal.vmem) at=$&settled
+let dv_stop = (vthr - vmem_stop) * 1e3
+let q = 120 * (vthr - vmem_low)
+echo "dv_stop_mv = $&dv_stop"
+echo "q_fc = $&q"
+write /tmp/px/edge.raw
+.endc
+
+.end

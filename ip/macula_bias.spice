@@ -1,0 +1,26 @@
+.subckt macula_bias avdd avss iref vbn vcn vbn_starve vrefr
+
+* reference diode stack
+XMrefcas iref iref vbn avss sg13_lv_nmos w=1u l=1u $ cascode geometry shared with macula_refsel
+XMref vbn vbn avss avss sg13_lv_nmos w=1u l=4u $ long for matching to the refsel copy
+XCiref iref avss cparasitic c=2f
+
+* 6 nA copy into the pmos diode
+XMcopycas copy vcn copy_low avss sg13_lv_nmos w=1u l=1u $ same pair as the reference stack
+XMcopy copy_low vbn avss avss sg13_lv_nmos w=1u l=4u $ same pair as the reference stack
+
+* pmos mirror
+XMdiode copy copy avdd avdd sg13_lv_pmos w=1u l=4u m=3 $ 3 units carry the 6 nA
+XMstarve_src vbn_starve copy avdd avdd sg13_lv_pmos w=1u l=4u m=10 $ 10 units give 20 nA
+XMrefr_src vrefr copy avdd avdd sg13_lv_pmos w=1u l=4u m=10 $ 10 units give 20 nA
+
+* starving diode
+XMstarve vbn_starve vbn_starve avss avss sg13_lv_nmos w=1u l=2u $ pixel starving device geometry, 1:1 at 20 nA
+XCstarve vbn_starve avss cparasitic c=2f
+XCstarve_hold vbn_starve avss cap_cmim w=8.1u l=8.1u $ 100 fF holds the gate against the pixels' foot swing
+
+* refractory diode
+XMrefr vrefr vrefr avss avss sg13_lv_nmos w=0.15u l=2u $ 20 nA; the pixel device is 33 times as wide
+XCrefr vrefr avss cparasitic c=2f
+XCrefr_hold vrefr avss cap_cmim w=11.5u l=11.5u $ 200 fF holds the gate when a reset stack turns on
+.ends macula_bias

@@ -1,0 +1,11 @@
+#!/usr/bin/env python3
+import os
+import sys
+import unittest
+
+here = os.path.dirname(os.path.abspath(__file__))
+suite = unittest.defaultTestLoader.discover(os.path.join(here, "unit"))
+result = unittest.TextTestRunner(verbosity=1).run(suite)
+failed = len(result.failures) + len(result.errors)
+print(f"unit: {result.testsRun - failed} passed, {failed} failed")
+sys.exit(1 if failed or result.testsRun == 0 else 0)

@@ -1,0 +1,62 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import linfit  # noqa: E402
+
+
+def run_script(path):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "linfit.py"), path],
+                          capture_output=True, text=True)
+
+
+class LinFit(unittest.TestCase):
+    def error(self, name):
+        return linfit.lin_error_pct(linfit.read_points(os.path.join(CASES, name)))
+
+    def test_dead_time_curve(self):
+        # independent weighted polynomial fit of the same points gives 1.6024
+        self.assertAlmostEqual(self.error("lin_dead_time.dat"), 1.6024, places=3)
+
+    def test_straight_line_is_zero(self):
+        points = [(current * 1e-10, 3.7e3 * current + 50.0) for current in (1, 2, 5, 10, 20, 50, 100)]
+        self.assertLess(linfit.lin_error_pct(points), 1e-9)
+
+    def test_worst_at_either_end(self):
+        self.assertAlmostEqual(self.error("lin_low_outlier.dat"), 3.3028, places=3)
+        self.assertAlmostEqual(self.error("lin_high_outlier.dat"), 7.8964, places=3)
+
+    def test_order_of_points(self):
+        points = linfit.read_points(os.path.join(CASES, "lin_high_outlier.dat"))
+        self.assertAlmostEqual(linfit.lin_error_pct(points[::-1]), linfit.lin_error_pct(points), places=9)
+
+    def test_scale_free(self):
+        points = linfit.read_points(os.path.join(CASES, "lin_dead_time.dat"))
+        doubled = [(current, 2 * rate) for current, rate in points]
+        self.assertAlmostEqual(linfit.lin_error_pct(doubled), linfit.lin_error_pct(points), places=9)
+
+    def test_printed_figure(self):
+        result = run_script(os.path.join(CASES, "lin_dead_time.dat"))
+        self.assertEqual(result.returncode, 0)
+        self.assertEqual(result.stdout.strip(), "lin_error_pct = 1.6024")
+
+    def test_bad_inputs_fail(self):
+        for name in ("lin_garbled.dat", "lin_two_points.dat", "no_such_file.dat"):
+            result = run_script(os.path.join(CASES, name))
+            self.assertNotEqual(result.returncode, 0, name)
+            self.assertNotIn("lin_error_pct", result.stdout, name)
+
+    def test_empty_file_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".dat") as empty:
+            self.assertNotEqual(run_script(empty.name).returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
