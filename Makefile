@@ -10,14 +10,16 @@ all: cosim
 
 cosim: $(COSIM_LIB)
 
-# vlnggen names its library after a .v argument, refuses to run beside an old
-# inputs.h and writes into the current directory, so it runs in an empty
-# directory and the library is renamed. The grep fails the build if Verilator
+# --x-initial-edge lets the asynchronous reset act at the first evaluation,
+# before any clock edge, as it does in silicon. vlnggen names its library after
+# a .v argument, refuses to run beside an old inputs.h and writes into the
+# current directory, so it runs in an empty directory and the library is
+# renamed. The grep fails the build if Verilator
 # ever emits the two output vectors in another order.
-$(COSIM_LIB): $(COSIM_RTL)
+$(COSIM_LIB): $(COSIM_RTL) Makefile
 	rm -rf $(COSIM_DIR)/vlnggen
 	mkdir -p $(COSIM_DIR)/vlnggen
-	cd $(COSIM_DIR)/vlnggen && ngspice vlnggen -- --top-module macula_cal_cosim \
+	cd $(COSIM_DIR)/vlnggen && ngspice vlnggen -- --x-initial-edge --top-module macula_cal_cosim \
 		$(abspath $(COSIM_RTL)) > ../vlnggen.log 2>&1
 	tr -d '\n' < $(COSIM_DIR)/vlnggen/_obj_dir/outputs.h \
 		| grep -q 'VL_DATA(,d_out_upper,24,0)VL_DATA(,d_out_lower,24,0)'

@@ -7,59 +7,15 @@ idle supply current of the row after calibration
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Iref avdd iref 6n
+Rref avdd iref 100G
+Cref iref 0 100f
 
 * frozen codes and steering through kit buffers
-Vhigh high 0 {dvdd}
-Vlow low 0 0
-Xb_trim0_0 trim0_0 low dvdd 0 sg13g2_buf_1
-Xb_trim0_1 trim0_1 low dvdd 0 sg13g2_buf_1
-Xb_trim0_2 trim0_2 low dvdd 0 sg13g2_buf_1
-Xb_trim0_3 trim0_3 low dvdd 0 sg13g2_buf_1
-Xb_trim0_4 trim0_4 high dvdd 0 sg13g2_buf_1
-Xb_trim1_0 trim1_0 low dvdd 0 sg13g2_buf_1
-Xb_trim1_1 trim1_1 low dvdd 0 sg13g2_buf_1
-Xb_trim1_2 trim1_2 low dvdd 0 sg13g2_buf_1
-Xb_trim1_3 trim1_3 low dvdd 0 sg13g2_buf_1
-Xb_trim1_4 trim1_4 high dvdd 0 sg13g2_buf_1
-Xb_trim2_0 trim2_0 low dvdd 0 sg13g2_buf_1
-Xb_trim2_1 trim2_1 low dvdd 0 sg13g2_buf_1
-Xb_trim2_2 trim2_2 low dvdd 0 sg13g2_buf_1
-Xb_trim2_3 trim2_3 low dvdd 0 sg13g2_buf_1
-Xb_trim2_4 trim2_4 high dvdd 0 sg13g2_buf_1
-Xb_trim3_0 trim3_0 low dvdd 0 sg13g2_buf_1
-Xb_trim3_1 trim3_1 low dvdd 0 sg13g2_buf_1
-Xb_trim3_2 trim3_2 low dvdd 0 sg13g2_buf_1
-Xb_trim3_3 trim3_3 low dvdd 0 sg13g2_buf_1
-Xb_trim3_4 trim3_4 high dvdd 0 sg13g2_buf_1
-Xb_trim4_0 trim4_0 low dvdd 0 sg13g2_buf_1
-Xb_trim4_1 trim4_1 low dvdd 0 sg13g2_buf_1
-Xb_trim4_2 trim4_2 low dvdd 0 sg13g2_buf_1
-Xb_trim4_3 trim4_3 low dvdd 0 sg13g2_buf_1
-Xb_trim4_4 trim4_4 high dvdd 0 sg13g2_buf_1
-Xb_trim5_0 trim5_0 low dvdd 0 sg13g2_buf_1
-Xb_trim5_1 trim5_1 low dvdd 0 sg13g2_buf_1
-Xb_trim5_2 trim5_2 low dvdd 0 sg13g2_buf_1
-Xb_trim5_3 trim5_3 low dvdd 0 sg13g2_buf_1
-Xb_trim5_4 trim5_4 high dvdd 0 sg13g2_buf_1
-Xb_trim6_0 trim6_0 low dvdd 0 sg13g2_buf_1
-Xb_trim6_1 trim6_1 low dvdd 0 sg13g2_buf_1
-Xb_trim6_2 trim6_2 low dvdd 0 sg13g2_buf_1
-Xb_trim6_3 trim6_3 low dvdd 0 sg13g2_buf_1
-Xb_trim6_4 trim6_4 high dvdd 0 sg13g2_buf_1
-Xb_trim7_0 trim7_0 low dvdd 0 sg13g2_buf_1
-Xb_trim7_1 trim7_1 low dvdd 0 sg13g2_buf_1
-Xb_trim7_2 trim7_2 low dvdd 0 sg13g2_buf_1
-Xb_trim7_3 trim7_3 low dvdd 0 sg13g2_buf_1
-Xb_trim7_4 trim7_4 high dvdd 0 sg13g2_buf_1
-Xb_sel0 sel0 low dvdd 0 sg13g2_buf_1
-Xb_sel1 sel1 low dvdd 0 sg13g2_buf_1
-Xb_sel2 sel2 low dvdd 0 sg13g2_buf_1
-Xb_sel3 sel3 low dvdd 0 sg13g2_buf_1
-Xb_sel4 sel4 low dvdd 0 sg13g2_buf_1
-Xb_sel5 sel5 low dvdd 0 sg13g2_buf_1
-Xb_sel6 sel6 low dvdd 0 sg13g2_buf_1
-Xb_sel7 sel7 low dvdd 0 sg13g2_buf_1
-Xb_ref_en ref_en low dvdd 0 sg13g2_buf_1
+* Every line is static after done, so one buffer serves each level.
+Vhigh high_in 0 {dvdd}
+Vlow low_in 0 0
+Xb_high high high_in dvdd 0 sg13g2_buf_1
+Xb_low low low_in dvdd 0 sg13g2_buf_1
 
 * photodiodes at 1 nA
 Xd0 0 pd0 dantenna w=10u l=10u
@@ -89,26 +45,27 @@ Xreceiver5 req_n5 ack5 dvdd 0 receiver
 Xreceiver6 req_n6 ack6 dvdd 0 receiver
 Xreceiver7 req_n7 ack7 dvdd 0 receiver
 
+* row at code 16, reference off
 Xrow avdd 0 dvdd 0 iref
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + req_n0 req_n1 req_n2 req_n3 req_n4 req_n5 req_n6 req_n7
 + ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4
-+ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
-+ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
-+ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
-+ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
-+ trim5_0 trim5_1 trim5_2 trim5_3 trim5_4
-+ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4
-+ trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref_en
++ low low low low high
++ low low low low high
++ low low low low high
++ low low low low high
++ low low low low high
++ low low low low high
++ low low low low high
++ low low low low high
++ low low low low low low low low low
 + macula_row
 
 * The request loop has no dc point, so every membrane starts at its own level and the pixels fire out of step.
-.ic v(xrow.xpixel0.vmem)=0.60 v(xrow.xpixel1.vmem)=0.52 v(xrow.xpixel2.vmem)=0.44 v(xrow.xpixel3.vmem)=0.36 v(xrow.xpixel4.vmem)=0.28 v(xrow.xpixel5.vmem)=0.20 v(xrow.xpixel6.vmem)=0.12 v(xrow.xpixel7.vmem)=0.04
+.ic v(xrow.xpixel0.vmem)=0.8 v(xrow.xpixel1.vmem)=0.7 v(xrow.xpixel2.vmem)=0.6 v(xrow.xpixel3.vmem)=0.5 v(xrow.xpixel4.vmem)=0.4 v(xrow.xpixel5.vmem)=0.3 v(xrow.xpixel6.vmem)=0.2 v(xrow.xpixel7.vmem)=0.1
 
 .save i(vavdd) v(req_n0)
-.tran 20n 60u
+.tran 20n 58u
 
 .control
 run

@@ -6,20 +6,25 @@ pd settling of pixel 0 from dark to the selected reference
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Iref avdd iref 6n
+Rref avdd iref 100G
+Cref iref 0 100f
 
 * logic inputs through kit buffers
 Vref_en ref_en_in 0 {dvdd}
 Xb_ref_en ref_en ref_en_in dvdd 0 sg13g2_buf_1
 Vsel sel_in 0 pwl(0 0 2u 0 2.001u {dvdd})
 Xb_sel sel0 sel_in dvdd 0 sg13g2_buf_1
+Vsel_before sel_before_in 0 pwl(0 {dvdd} 2u {dvdd} 2.001u 0)
+Xb_sel_before sel1 sel_before_in dvdd 0 sg13g2_buf_1
 Vtrim_high trim_high_in 0 {dvdd}
 Vtrim_low trim_low_in 0 0
 Xb_trim4 trim4 trim_high_in dvdd 0 sg13g2_buf_1
 Xb_trim_low trim_low trim_low_in dvdd 0 sg13g2_buf_1
 
 * bias and selector, vcn is the iref node
+* Until pixel 0 is chosen the reference runs into pd1, tied to avdd, so the shared line sits high as it does between pixels.
 Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
-Xrefsel avdd 0 vbn iref ref_en sel0 0 0 0 0 0 0 0 pd0 avdd avdd avdd avdd avdd avdd avdd macula_refsel
+Xrefsel avdd 0 vbn iref ref_en sel0 sel1 0 0 0 0 0 0 pd0 avdd avdd avdd avdd avdd avdd avdd macula_refsel
 
 * dark photodiode
 Xd0 0 pd0 dantenna w=10u l=10u
@@ -50,34 +55,35 @@ let before_last = t_last - 100n
 set before_last = "$&before_last"
 meas tran t_prev when v(req_n0)=$half fall=last to=$before_last
 meas tran pd_dark find v(pd0) at=1.9u
-write /tmp/refsel_work/settle.raw
 let period = t_last - t_prev
 set period = "$&period"
 set t_sel = "$&t_sel"
 set pd_dark = "$&pd_dark"
 
-* The pd node is kicked at every spike, so the current is compared as its average over one firing period.
-* Each window starts at the time it is assigned to, as a measurement that begins there would see it.
-linearize i(vsense) v(pd0)
+* Every spike kicks pd, so the current is averaged over one firing period that starts at the time it is assigned to.
+* The charge is integrated before resampling because the spikes are shorter than the step.
+* A window edge that lands on a spike leaves a short glitch, so a deviation must last 100 ns to count.
+let charge = integ(i(vsense))
+linearize charge v(pd0)
 let step = time[1] - time[0]
 let width = floor($period / step + 0.5)
 let count = length(time) - width
-let charge = integ(i(vsense))
 let windows = (charge[width, length(time) - 1] - charge[0, count - 1]) / (width * step)
-let pd_windows = v(pd0)[0, count - 1]
 let final = windows[count - 1]
-let after = time[0, count - 1] gt $t_sel
+let after = time[0, count - 6] gt $t_sel
 let outside = abs(windows - final) gt 0.003 * final
-let index = vector(count)
-let last_outside = vecmax(outside * after * index)
+let lasting = outside[0, count - 6] * outside[5, count - 1]
+let index = vector(count - 5)
+let last_outside = vecmax(lasting * after * index)
 let settle_us = (time[last_outside + 1] - $t_sel) * 1e6
 let pd_final = mean(v(pd0)[count - width, length(time) - 1])
 let pd_drop_mv = ($pd_dark - pd_final) * 1e3
 let i_final_na = final * 1e9
+
+* figures
 echo "settle_us = $&settle_us"
 echo "pd_drop_mv = $&pd_drop_mv"
 echo "i_final_na = $&i_final_na"
-wrdata /tmp/refsel_work/settle_windows windows
 .endc
 
 .end

@@ -37,7 +37,7 @@ Xbuf2 trim2 code2 dvdd 0 sg13g2_buf_1
 Xbuf3 trim3 code3 dvdd 0 sg13g2_buf_1
 Xbuf4 trim4 code4 dvdd 0 sg13g2_buf_1
 
-Xbias avdd 0 iref vbn vcn vbn_starve vrefr macula_bias
+Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
 
 * 100 pA with the normal acknowledge
 Xdiode_normal 0 pd_normal dantenna w=10u l=10u
@@ -51,35 +51,41 @@ Ipd_late pd_late 0 100p
 Xlate avdd 0 pd_late ack_late req_late vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Xreceiver_late req_late ack_late dvdd 0 receiver_late
 
-* 10 nA with the normal acknowledge
+* 10 nA with the normal acknowledge, dark after its first spike to save run time
 Xdiode_bright 0 pd_bright dantenna w=10u l=10u
-Ipd_bright pd_bright 0 10n
+Ipd_bright pd_bright 0 pwl(0 10n 2u 10n 2.001u 0)
 Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Xreceiver_bright req_bright ack_bright dvdd 0 receiver
 
 * threshold probe
-* With ack held high the pixel settles where its reset stack just balances the input, which is the
-* switching point of the first inverter. The probe is read at the operating point and its input is
-* removed for the transient.
+* With ack held high the probe settles where its reset stack just balances the input, the level
+* at which vout starts to rise. The other pixels then start 50 mV under it, which is as close as
+* their initial operating point still converges.
 Xdiode_probe 0 pd_probe dantenna w=10u l=10u
 Ipd_probe pd_probe 0 100p
-Vack_probe ack_probe_in 0 {dvdd}
+Vack_probe ack_probe_source 0 {dvdd}
+Rack_probe ack_probe_source ack_probe_in 1k
 Xbuf_probe ack_probe ack_probe_in dvdd 0 sg13g2_buf_1
 Xprobe avdd 0 pd_probe ack_probe req_probe vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Rpull_probe dvdd req_probe 100k
 
-.ic v(xnormal.vmem)={0.62*vdd} v(xlate.vmem)={0.62*vdd} v(xbright.vmem)={0.62*vdd}
+.param start = {0.6*vdd}
+.ic v(xnormal.vmem)={start} v(xlate.vmem)={start} v(xbright.vmem)={start}
 
 .control
-op
-let threshold = v(xprobe.vmem)
-let supply = v(dvdd)
+* threshold and start level
+save xprobe.vmem dvdd
+tran 1n 2n
+let threshold = v(xprobe.vmem)[0]
+let supply = v(dvdd)[0]
 set threshold = "$&threshold"
 set supply = "$&supply"
-alter Ipd_probe dc = 0
+let start = threshold - 0.05
+alterparam start = $&start
+reset
 
-save req_normal req_late ack_normal ack_late xnormal.vmem xnormal.vout xnormal.gate xlate.gate xbright.vmem xbright.vout xbright.starved xnormal.starved xlate.vmem xlate.vout xlate.starved
-tran 1n 30u 0 100n
+save req_normal req_late ack_normal ack_late xnormal.vmem xnormal.vout xnormal.gate xlate.gate xbright.vmem xbright.vout
+tran 1n 34u 0 10n
 let vthr = $threshold
 let half = $supply / 2
 let level90 = $supply * 0.9
@@ -117,7 +123,7 @@ echo "reset_ns = $&reset"
 meas tran late_fall when v(req_late)=$&half fall=1
 let hold_from = late_fall + 10e-9
 meas tran late_peak max v(req_late) from=$&hold_from to=$&ack_late_rise
-let held = late_peak < half
+let held = late_peak lt half
 echo "req_held = $&held"
 
 * overshoot and charge per period
@@ -129,7 +135,6 @@ let dv_stop = (vthr - vmem_stop) * 1e3
 let q = 120 * (vthr - vmem_low)
 echo "dv_stop_mv = $&dv_stop"
 echo "q_fc = $&q"
-write /tmp/px/edge.raw
 .endc
 
 .end

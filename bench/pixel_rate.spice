@@ -30,21 +30,20 @@ Xdiode 0 pd dantenna w=10u l=10u
 Ipd pd 0 1n
 
 * pixel, bias and receiver
-Xbias avdd 0 iref vbn vcn vbn_starve vrefr macula_bias
+Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
 Xpixel avdd 0 pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Xreceiver req_n ack dvdd 0 receiver
 
 .ic v(xpixel.vmem)=0.6
 
 .control
-save req_n dvdd xpixel.vmem xpixel.starved xpixel.vout ack
-tran 20n 110u 0 20n
+save req_n dvdd
+tran 20n 150u 0 20n
 let half = v(dvdd)[0] / 2
 
-meas tran fall1 when v(req_n)=$&half fall=2
-meas tran fall4 when v(req_n)=$&half fall=5
-write /tmp/px/rate.raw
-let rate = 3 / (fall4 - fall1) / 1e3
+meas tran first when v(req_n)=$&half fall=2
+meas tran last when v(req_n)=$&half fall=4
+let rate = 2 / (last - first) / 1e3
 echo "rate_khz = $&rate"
 .endc
 

@@ -1,12 +1,13 @@
 .subckt macula_bias avdd avss iref vbn vcn vbn_starve vrefr
 
 * reference diode stack
+* vcn is the iref node itself and is tied to it by the parent, so nothing inside uses the port.
 XMrefcas iref iref vbn avss sg13_lv_nmos w=1u l=1u $ cascode geometry shared with macula_refsel
 XMref vbn vbn avss avss sg13_lv_nmos w=1u l=4u $ long for matching to the refsel copy
 XCiref iref avss cparasitic c=2f
 
 * 6 nA copy into the pmos diode
-XMcopycas copy vcn copy_low avss sg13_lv_nmos w=1u l=1u $ same pair as the reference stack
+XMcopycas copy iref copy_low avss sg13_lv_nmos w=1u l=1u $ same pair as the reference stack
 XMcopy copy_low vbn avss avss sg13_lv_nmos w=1u l=4u $ same pair as the reference stack
 
 * pmos mirror
@@ -20,7 +21,7 @@ XCstarve vbn_starve avss cparasitic c=2f
 XCstarve_hold vbn_starve avss cap_cmim w=8.1u l=8.1u $ 100 fF holds the gate against the pixels' foot swing
 
 * refractory diode
-XMrefr vrefr vrefr avss avss sg13_lv_nmos w=0.15u l=2u $ 20 nA; the pixel device is 33 times as wide
+XMrefr vrefr vrefr avss avss sg13_lv_nmos w=0.15u l=2u $ 20 nA; the pixel device is 67 times as wide
 XCrefr vrefr avss cparasitic c=2f
 XCrefr_hold vrefr avss cap_cmim w=11.5u l=11.5u $ 200 fF holds the gate when a reset stack turns on
 .ends macula_bias

@@ -1,6 +1,6 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
-* mirror input, 29 units
+* mirror input, 18 units
 XMin1 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ narrow and long so the diode keeps its drain out of the linear region
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
@@ -19,17 +19,6 @@ XMin15 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin16 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin17 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin18 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin19 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin20 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin21 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin22 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin23 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin24 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin25 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin26 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin27 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin28 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin29 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XCpd pd avss cparasitic c=5f
 
 * base output, 28 units
@@ -152,9 +141,10 @@ XMn2 vout starved stack2 avss sg13_lv_nmos w=0.15u l=0.13u $ stacked minimum pul
 XMn2_low stack2 starved avss avss sg13_lv_nmos w=0.15u l=0.13u
 
 * firing accelerator
-XMboost boost1 starved avdd avdd sg13_lv_pmos w=0.15u l=0.5u $ off during the ramp, little load on the starved node
-XMboost_ack boost2 ack boost1 avdd sg13_lv_pmos w=0.3u l=0.13u $ released by ack so the reset is not fought
-XMboost_out vmem vout boost2 avdd sg13_lv_pmos w=0.3u l=0.13u $ released by vout so vmem stays near the threshold until ack
+XMboost boost1 starved avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ short for gain once the starved node leaves avdd
+XMboost_stack boost2 starved boost1 avdd sg13_lv_pmos w=0.5u l=0.13u $ stacked pair cuts the leak into vmem during the ramp
+XMboost_ack boost3 ack boost2 avdd sg13_lv_pmos w=0.5u l=0.13u $ off during the reset
+XMboost_out vmem vout boost3 avdd sg13_lv_pmos w=0.5u l=0.13u $ off once fired, so vmem waits near the threshold for ack
 
 * request driver
 XMp3 drive vout avdd avdd sg13_lv_pmos w=0.6u l=0.13u $ first taper stage
@@ -167,5 +157,5 @@ XCreq req_n avss cparasitic c=2f
 * reset stack
 XMreset_ack vmem ack reset1 avss sg13_lv_nmos w=1u l=0.13u $ wide so the drop stays on the current source
 XMreset_out reset1 vout reset2 avss sg13_lv_nmos w=1u l=0.13u
-XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=5u l=2u $ 33 times the bias diode width, about 1 uA; long against drain-induced rise
+XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=10u l=2u $ 67 times the bias diode width, about 2 uA for a 50 ns reset
 .ends macula_pixel

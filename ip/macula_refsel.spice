@@ -2,9 +2,9 @@
 
 * enable level shift to avdd
 XMen1p ref_en_b ref_en avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ static gate drive, long l keeps leakage low at ff 70c
-XMen1n ref_en_b ref_en avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same
-XMen2p ref_en_on ref_en_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
-XMen2n ref_en_on ref_en_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same
+XMen1n ref_en_b ref_en avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMen2p ref_en_on ref_en_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMen2n ref_en_on ref_en_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * cascoded 1:1 copy of iref
 XMtail tail vbn avss avss sg13_lv_nmos w=1u l=4u ng=1 $ the bias stack's bottom device exactly
@@ -13,15 +13,15 @@ XMcasc mirror_out vcn tail avss sg13_lv_nmos w=1u l=1u ng=1 $ the bias stack's c
 * output enable
 * After done the shared line is pulled up to avdd, so every steering switch sees a negative gate voltage.
 * Letting the line float leaves it near avss, because the off mirror leaks far more than the switches.
-XMcut share ref_en_on mirror_out avss sg13_lv_nmos w=1u l=0.3u ng=1 $ a few millivolts across it at 6 na, ss
-XMlift share ref_en_on avdd avdd sg13_lv_pmos w=0.15u l=2u ng=1 $ narrow and long, its off leakage adds to the reference
+XMcut share ref_en_on mirror_out avss sg13_lv_nmos w=1u l=0.3u ng=1 $ under 10 mv across it at 6 na, ss
+XMlift share ref_en_on avdd avdd sg13_lv_pmos w=0.15u l=2u ng=1 $ narrow and long, its off leakage (15 pa at ff 70c) is taken from the reference
 Xcshare share avss cparasitic c=20f $ shared line along the row of eight pixels
 
 * select level shift to avdd
 XMs0ap sel0_b sel0 avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ static gate drive, long l keeps leakage low at ff 70c
-XMs0an sel0_b sel0 avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same
-XMs0bp sel0_on sel0_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
-XMs0bn sel0_on sel0_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same
+XMs0an sel0_b sel0 avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMs0bp sel0_on sel0_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMs0bn sel0_on sel0_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMs1ap sel1_b sel1 avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMs1an sel1_b sel1 avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMs1bp sel1_on sel1_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1

@@ -1,0 +1,190 @@
+macula-trim whole row with its calibration logic
+
+.include bench/receiver.spice
+.include ip/macula_row.spice
+
+* supplies
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* reference current with its source impedance
+Iref avdd iref 6n
+Rref avdd iref 100G
+Cref iref 0 100f
+
+* photodiodes, pixel 0 dark on the reference, the others lit at 1 nA
+Xd0 0 pd0 dantenna w=10u l=10u
+Xd1 0 pd1 dantenna w=10u l=10u
+Xd2 0 pd2 dantenna w=10u l=10u
+Xd3 0 pd3 dantenna w=10u l=10u
+Xd4 0 pd4 dantenna w=10u l=10u
+Xd5 0 pd5 dantenna w=10u l=10u
+Xd6 0 pd6 dantenna w=10u l=10u
+Xd7 0 pd7 dantenna w=10u l=10u
+Ipd1 pd1 0 1n
+Ipd2 pd2 0 1n
+Ipd3 pd3 0 1n
+Ipd4 pd4 0 1n
+Ipd5 pd5 0 1n
+Ipd6 pd6 0 1n
+Ipd7 pd7 0 1n
+
+* receivers
+Xreceiver0 req_n0 ack0 dvdd 0 receiver
+Xreceiver1 req_n1 ack1 dvdd 0 receiver
+Xreceiver2 req_n2 ack2 dvdd 0 receiver
+Xreceiver3 req_n3 ack3 dvdd 0 receiver
+Xreceiver4 req_n4 ack4 dvdd 0 receiver
+Xreceiver5 req_n5 ack5 dvdd 0 receiver
+Xreceiver6 req_n6 ack6 dvdd 0 receiver
+Xreceiver7 req_n7 ack7 dvdd 0 receiver
+
+* row
+Xrow avdd 0 dvdd 0 iref
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
++ req_n0 req_n1 req_n2 req_n3 req_n4 req_n5 req_n6 req_n7
++ ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
++ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ trim5_0 trim5_1 trim5_2 trim5_3 trim5_4
++ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4
++ trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref_en
++ macula_row
+
+* requests into the logic through kit buffers
+Xb_req0 req_b0 req_n0 dvdd 0 sg13g2_buf_1
+Xb_req1 req_b1 req_n1 dvdd 0 sg13g2_buf_1
+Xb_req2 req_b2 req_n2 dvdd 0 sg13g2_buf_1
+Xb_req3 req_b3 req_n3 dvdd 0 sg13g2_buf_1
+Xb_req4 req_b4 req_n4 dvdd 0 sg13g2_buf_1
+Xb_req5 req_b5 req_n5 dvdd 0 sg13g2_buf_1
+Xb_req6 req_b6 req_n6 dvdd 0 sg13g2_buf_1
+Xb_req7 req_b7 req_n7 dvdd 0 sg13g2_buf_1
+Areq [req_b7 req_b6 req_b5 req_b4 req_b3 req_b2 req_b1 req_b0 rst_a]
++    [req7 req6 req5 req4 req3 req2 req1 req0 rst_n] to_logic
+.model to_logic adc_bridge(in_low={0.49*dvdd} in_high={0.51*dvdd})
+
+* reset held 50 us after iref is present, released with a 1 ns edge
+Vrst rst_a 0 PWL(0 0 50u 0 50.001u {dvdd})
+
+* 10 MHz clock
+Vclock_control clock_control 0 1
+Aclock clock_control clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10)
+
+* target of 176 counts, 10% above the mid-code count of 160
+Ahigh high tie_high
+Alow low tie_low
+.model tie_high d_pullup
+.model tie_low d_pulldown
+
+* calibration logic, inputs {clk, rst_n, target[11:0], req_n[7:0]}, outputs {done, ref_en, sel[7:0], trim[39:0]}
+Acal [clk rst_n low low low low high low high high low low low low
++     req7 req6 req5 req4 req3 req2 req1 req0]
++    [done ref_en sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++     t7_4 t7_3 t7_2 t7_1 t7_0 t6_4 t6_3 t6_2 t6_1 t6_0
++     t5_4 t5_3 t5_2 t5_1 t5_0 t4_4 t4_3 t4_2 t4_1 t4_0
++     t3_4 t3_3 t3_2 t3_1 t3_0 t2_4 t2_3 t2_2 t2_1 t2_0
++     t1_4 t1_3 t1_2 t1_1 t1_0 t0_4 t0_3 t0_2 t0_1 t0_0] calibration
+.model calibration d_cosim simulation="$ROOT/build/cosim/macula_cal_cosim.so"
+
+* logic outputs into the row through kit buffers
+Aout [ref_en sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++     t7_4 t7_3 t7_2 t7_1 t7_0 t6_4 t6_3 t6_2 t6_1 t6_0
++     t5_4 t5_3 t5_2 t5_1 t5_0 t4_4 t4_3 t4_2 t4_1 t4_0
++     t3_4 t3_3 t3_2 t3_1 t3_0 t2_4 t2_3 t2_2 t2_1 t2_0
++     t1_4 t1_3 t1_2 t1_1 t1_0 t0_4 t0_3 t0_2 t0_1 t0_0]
++    [ref_en_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l
++     t7_4_l t7_3_l t7_2_l t7_1_l t7_0_l t6_4_l t6_3_l t6_2_l t6_1_l t6_0_l
++     t5_4_l t5_3_l t5_2_l t5_1_l t5_0_l t4_4_l t4_3_l t4_2_l t4_1_l t4_0_l
++     t3_4_l t3_3_l t3_2_l t3_1_l t3_0_l t2_4_l t2_3_l t2_2_l t2_1_l t2_0_l
++     t1_4_l t1_3_l t1_2_l t1_1_l t1_0_l t0_4_l t0_3_l t0_2_l t0_1_l t0_0_l] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+
+Xb_ref_en ref_en ref_en_l dvdd 0 sg13g2_buf_1
+Xb_sel0 sel0 sel0_l dvdd 0 sg13g2_buf_1
+Xb_sel1 sel1 sel1_l dvdd 0 sg13g2_buf_1
+Xb_sel2 sel2 sel2_l dvdd 0 sg13g2_buf_1
+Xb_sel3 sel3 sel3_l dvdd 0 sg13g2_buf_1
+Xb_sel4 sel4 sel4_l dvdd 0 sg13g2_buf_1
+Xb_sel5 sel5 sel5_l dvdd 0 sg13g2_buf_1
+Xb_sel6 sel6 sel6_l dvdd 0 sg13g2_buf_1
+Xb_sel7 sel7 sel7_l dvdd 0 sg13g2_buf_1
+Xb_trim0_0 trim0_0 t0_0_l dvdd 0 sg13g2_buf_1
+Xb_trim0_1 trim0_1 t0_1_l dvdd 0 sg13g2_buf_1
+Xb_trim0_2 trim0_2 t0_2_l dvdd 0 sg13g2_buf_1
+Xb_trim0_3 trim0_3 t0_3_l dvdd 0 sg13g2_buf_1
+Xb_trim0_4 trim0_4 t0_4_l dvdd 0 sg13g2_buf_1
+Xb_trim1_0 trim1_0 t1_0_l dvdd 0 sg13g2_buf_1
+Xb_trim1_1 trim1_1 t1_1_l dvdd 0 sg13g2_buf_1
+Xb_trim1_2 trim1_2 t1_2_l dvdd 0 sg13g2_buf_1
+Xb_trim1_3 trim1_3 t1_3_l dvdd 0 sg13g2_buf_1
+Xb_trim1_4 trim1_4 t1_4_l dvdd 0 sg13g2_buf_1
+Xb_trim2_0 trim2_0 t2_0_l dvdd 0 sg13g2_buf_1
+Xb_trim2_1 trim2_1 t2_1_l dvdd 0 sg13g2_buf_1
+Xb_trim2_2 trim2_2 t2_2_l dvdd 0 sg13g2_buf_1
+Xb_trim2_3 trim2_3 t2_3_l dvdd 0 sg13g2_buf_1
+Xb_trim2_4 trim2_4 t2_4_l dvdd 0 sg13g2_buf_1
+Xb_trim3_0 trim3_0 t3_0_l dvdd 0 sg13g2_buf_1
+Xb_trim3_1 trim3_1 t3_1_l dvdd 0 sg13g2_buf_1
+Xb_trim3_2 trim3_2 t3_2_l dvdd 0 sg13g2_buf_1
+Xb_trim3_3 trim3_3 t3_3_l dvdd 0 sg13g2_buf_1
+Xb_trim3_4 trim3_4 t3_4_l dvdd 0 sg13g2_buf_1
+Xb_trim4_0 trim4_0 t4_0_l dvdd 0 sg13g2_buf_1
+Xb_trim4_1 trim4_1 t4_1_l dvdd 0 sg13g2_buf_1
+Xb_trim4_2 trim4_2 t4_2_l dvdd 0 sg13g2_buf_1
+Xb_trim4_3 trim4_3 t4_3_l dvdd 0 sg13g2_buf_1
+Xb_trim4_4 trim4_4 t4_4_l dvdd 0 sg13g2_buf_1
+Xb_trim5_0 trim5_0 t5_0_l dvdd 0 sg13g2_buf_1
+Xb_trim5_1 trim5_1 t5_1_l dvdd 0 sg13g2_buf_1
+Xb_trim5_2 trim5_2 t5_2_l dvdd 0 sg13g2_buf_1
+Xb_trim5_3 trim5_3 t5_3_l dvdd 0 sg13g2_buf_1
+Xb_trim5_4 trim5_4 t5_4_l dvdd 0 sg13g2_buf_1
+Xb_trim6_0 trim6_0 t6_0_l dvdd 0 sg13g2_buf_1
+Xb_trim6_1 trim6_1 t6_1_l dvdd 0 sg13g2_buf_1
+Xb_trim6_2 trim6_2 t6_2_l dvdd 0 sg13g2_buf_1
+Xb_trim6_3 trim6_3 t6_3_l dvdd 0 sg13g2_buf_1
+Xb_trim6_4 trim6_4 t6_4_l dvdd 0 sg13g2_buf_1
+Xb_trim7_0 trim7_0 t7_0_l dvdd 0 sg13g2_buf_1
+Xb_trim7_1 trim7_1 t7_1_l dvdd 0 sg13g2_buf_1
+Xb_trim7_2 trim7_2 t7_2_l dvdd 0 sg13g2_buf_1
+Xb_trim7_3 trim7_3 t7_3_l dvdd 0 sg13g2_buf_1
+Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
+
+* The request loop has no dc point, so every membrane is set, and the lit pixels start out of step.
+.ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.55 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40
++ v(xrow.xpixel5.vmem)=0.35 v(xrow.xpixel6.vmem)=0.30 v(xrow.xpixel7.vmem)=0.25
+
+* Accepted at 1e-3: the figures are clock counts, and 1e-4 triples the run time of this row.
+.option reltol=1e-3
+
+.control
+save req_n0 trim0_3 trim0_4 rst_a dvdd
+tran 10n 86u 0 50n
+let half = v(dvdd)[0] / 2
+
+meas tran release when v(rst_a)=$&half rise=1
+meas tran decision when v(trim0_3)=$&half rise=1
+let after = decision + 200n
+meas tran kept find v(trim0_4) at=$&after
+let first_decision_us = (decision - release) * 1e6
+let kept_bit = kept > half
+echo "first_decision_us = $&first_decision_us"
+echo "kept_bit = $&kept_bit"
+
+* the discarded spike and the four periods after it, seen at the pixel
+meas tran spike1 when v(req_n0)=$&half fall=1 from=$&release
+meas tran spike5 when v(req_n0)=$&half fall=5 from=$&release
+let first_count = floor((spike5 - spike1) * 10e6)
+let period_6n_us = (spike5 - spike1) / 4 * 1e6
+echo "first_count = $&first_count"
+echo "period_6n_us = $&period_6n_us"
+let target_distance_pct = (176 - first_count) / first_count * 100
+echo "target_distance_pct = $&target_distance_pct"
+.endc
+
+.end
