@@ -3,8 +3,10 @@ LOGIC_DIR := build/logic
 COSIM_LIB := $(COSIM_DIR)/macula_cal_cosim.so
 CAL_RTL   := rtl/macula_cal.sv
 COSIM_RTL := rtl/macula_cal_cosim.sv $(CAL_RTL)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS      ?= 8
 
-.PHONY: all cosim test test-logic test-unit clean
+.PHONY: all cosim whole test test-logic test-unit signoff clean
 
 all: cosim
 
@@ -25,7 +27,20 @@ $(COSIM_LIB): $(COSIM_RTL) Makefile
 		| grep -q 'VL_DATA(,d_out_upper,24,0)VL_DATA(,d_out_lower,24,0)'
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
-test: test-logic test-unit
+# the whole row with its logic at the typical corner
+whole: cosim
+	signoff sim signoff/macula.toml whole --corner tt_1v20_27c
+
+test: test-unit test-logic signoff
+
+# signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
+signoff: cosim
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
 
 test-logic: $(LOGIC_DIR)/macula_cal_tb.log $(COSIM_DIR)/macula_cal_cosim.log
 

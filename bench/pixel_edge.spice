@@ -53,39 +53,65 @@ Xreceiver_late req_late ack_late dvdd 0 receiver_late
 
 * 10 nA with the normal acknowledge, dark after its first spike to save run time
 Xdiode_bright 0 pd_bright dantenna w=10u l=10u
-Ipd_bright pd_bright 0 pwl(0 10n 2u 10n 2.001u 0)
+Ipd_bright pd_bright 0 pwl(0 10n 1.5u 10n 1.501u 0)
 Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Xreceiver_bright req_bright ack_bright dvdd 0 receiver
 
 * threshold probe
-* With ack held high the probe settles where its reset stack just balances the input, the level
-* at which vout starts to rise. The other pixels then start 50 mV under it, which is as close as
-* their initial operating point still converges.
+* vmem of this pixel is forced from the bench through its hierarchical node name. A sweep with
+* ack low finds the firing threshold, and a small-signal run finds the total vmem capacitance.
 Xdiode_probe 0 pd_probe dantenna w=10u l=10u
 Ipd_probe pd_probe 0 100p
-Vack_probe ack_probe_source 0 {dvdd}
-Rack_probe ack_probe_source ack_probe_in 1k
+Vack_probe ack_probe_in 0 0
 Xbuf_probe ack_probe ack_probe_in dvdd 0 sg13g2_buf_1
 Xprobe avdd 0 pd_probe ack_probe req_probe vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Rpull_probe dvdd req_probe 100k
+.param force = {0.5*vdd}
+Vforce xprobe.vmem 0 dc {force} ac 1
+
+* The other pixels are held below the threshold while the probe is swept, because a pixel and its
+* receiver have no operating point once it fires. The hold is opened for the transient.
+.param hold = 1
+Vheld held 0 {0.5*vdd}
+Rheld_normal held xnormal.vmem {hold}
+Rheld_late held xlate.vmem {hold}
+Rheld_bright held xbright.vmem {hold}
 
 .param start = {0.6*vdd}
-.ic v(xnormal.vmem)={start} v(xlate.vmem)={start} v(xbright.vmem)={start}
+.ic v(xnormal.vmem)={start} v(xlate.vmem)={start} v(xbright.vmem)={start-0.04}
 
 .control
-* threshold and start level
-save xprobe.vmem dvdd
-tran 1n 2n
-let threshold = v(xprobe.vmem)[0]
+* firing threshold
+save xprobe.vout dvdd
+dc Vforce 0.3 1.1 0.002
 let supply = v(dvdd)[0]
+let half = supply / 2
+meas dc threshold when v(xprobe.vout)=$&half rise=1
 set threshold = "$&threshold"
 set supply = "$&supply"
-let start = threshold - 0.05
+let threshold_mv = threshold * 1e3
+echo "vthr_mv = $&threshold_mv"
+
+* vmem capacitance 100 mV under the threshold
+let level = threshold - 0.1
+alterparam force = $&level
+reset
+save i(vforce)
+ac lin 1 1meg 1meg
+let cmem = imag(i(vforce)) / (2 * pi * 1e6)
+let cmem = abs(cmem)
+set cmem = "$&cmem"
+echo "cmem_ff = $&cmem"
+
+* start just under the threshold
+let start = $threshold - 0.003
 alterparam start = $&start
+alterparam force = 0.5
+alterparam hold = 1e16
 reset
 
 save req_normal req_late ack_normal ack_late xnormal.vmem xnormal.vout xnormal.gate xlate.gate xbright.vmem xbright.vout
-tran 1n 34u 0 10n
+tran 1n 12u 0 10n
 let vthr = $threshold
 let half = $supply / 2
 let level90 = $supply * 0.9
@@ -132,7 +158,7 @@ meas tran vmem_stop find v(xnormal.vmem) at=$&stop_time
 let settled = release_normal + 200e-9
 meas tran vmem_low find v(xnormal.vmem) at=$&settled
 let dv_stop = (vthr - vmem_stop) * 1e3
-let q = 120 * (vthr - vmem_low)
+let q = $cmem * (vthr - vmem_low) * 1e15
 echo "dv_stop_mv = $&dv_stop"
 echo "q_fc = $&q"
 .endc

@@ -159,8 +159,9 @@ Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 .ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.55 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40
 + v(xrow.xpixel5.vmem)=0.35 v(xrow.xpixel6.vmem)=0.30 v(xrow.xpixel7.vmem)=0.25
 
-* Accepted at 1e-3: the figures are clock counts, and 1e-4 triples the run time of this row.
-.option reltol=1e-3
+* The figures are clock counts, so 1e-3 is enough, and 1e-4 triples the run time. With the default
+* ten iterations a time point the solver stops on a too small timestep as pixel 0 fires.
+.option reltol=1e-3 itl4=100
 
 .control
 save req_n0 trim0_3 trim0_4 rst_a dvdd
@@ -172,7 +173,7 @@ meas tran decision when v(trim0_3)=$&half rise=1
 let after = decision + 200n
 meas tran kept find v(trim0_4) at=$&after
 let first_decision_us = (decision - release) * 1e6
-let kept_bit = kept > half
+let kept_bit = kept gt half
 echo "first_decision_us = $&first_decision_us"
 echo "kept_bit = $&kept_bit"
 

@@ -13,7 +13,7 @@ XMcopy copy_low vbn avss avss sg13_lv_nmos w=1u l=4u $ same pair as the referenc
 * pmos mirror
 XMdiode copy copy avdd avdd sg13_lv_pmos w=1u l=4u m=3 $ 3 units carry the 6 nA
 XMstarve_src vbn_starve copy avdd avdd sg13_lv_pmos w=1u l=4u m=10 $ 10 units give 20 nA
-XMrefr_src vrefr copy avdd avdd sg13_lv_pmos w=1u l=4u m=10 $ 10 units give 20 nA
+XMrefr_src vrefr copy avdd avdd sg13_lv_pmos w=1u l=4u m=20 $ 20 units give 40 nA
 
 * starving diode
 XMstarve vbn_starve vbn_starve avss avss sg13_lv_nmos w=1u l=2u $ pixel starving device geometry, 1:1 at 20 nA
@@ -21,7 +21,7 @@ XCstarve vbn_starve avss cparasitic c=2f
 XCstarve_hold vbn_starve avss cap_cmim w=8.1u l=8.1u $ 100 fF holds the gate against the pixels' foot swing
 
 * refractory diode
-XMrefr vrefr vrefr avss avss sg13_lv_nmos w=0.15u l=2u $ 20 nA; the pixel device is 67 times as wide
+XMrefr vrefr vrefr avss avss sg13_lv_nmos w=1u l=2u $ 40 nA, one unit of the pixel reset device so the ratio holds at every corner
 XCrefr vrefr avss cparasitic c=2f
 XCrefr_hold vrefr avss cap_cmim w=11.5u l=11.5u $ 200 fF holds the gate when a reset stack turns on
 .ends macula_bias

@@ -1,6 +1,6 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
-* mirror input, 18 units
+* mirror input, 38 units
 XMin1 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ narrow and long so the diode keeps its drain out of the linear region
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
@@ -19,6 +19,26 @@ XMin15 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin16 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin17 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin18 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin19 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin20 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin21 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin22 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin23 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin24 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin25 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin26 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin27 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin28 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin29 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin30 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin31 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin32 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin33 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin34 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin35 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin36 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin37 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMin38 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XCpd pd avss cparasitic c=5f
 
 * base output, 28 units
@@ -126,25 +146,30 @@ XMtrim_bufp4 trim4_avdd trim4_inv avdd avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * membrane
 XCmem vmem avss cap_cmim w=8.1u l=8.1u $ 100 fF
-XCfb vout vmem cap_cmim w=3.6u l=3.6u $ 20 fF, 0.2 V kick
+XCfb vout vmem cap_cmim w=3.63u l=3.63u $ 20 fF, 0.2 V kick, trimmed for 24 us at mid code
 XCvmem vmem avss cparasitic c=2f
 
 * starved first inverter
-XMup starved vmem avdd avdd sg13_lv_pmos w=0.5u l=4u $ weak inversion at 20 nA for a steep pull-up below the threshold
-XMdown starved vmem foot avss sg13_lv_nmos w=0.5u l=0.13u $ strong enough that the starving device limits
+XMup starved vmem avdd avdd sg13_lv_pmos w=0.3u l=4u $ long and narrow, 20 nA at about 0.8 V leaves the mirror 0.4 V of headroom
+XMdown starved vmem foot avss sg13_lv_nmos w=0.3u l=0.13u $ small drain on the starved node
 XMstarve foot vbn_starve avss avss sg13_lv_nmos w=1u l=2u $ bias diode geometry, 20 nA
-XCstarved starved avss cparasitic c=2f
+XCstarved starved avss cparasitic c=1f
+
+* reset assist
+* While ack is high a second pull-up joins XMup, so the starved node climbs within a few ns of
+* vmem passing a threshold about 70 mV above the firing one and the reset stops close to it.
+XMassist assist vmem avdd avdd sg13_lv_pmos w=0.3u l=0.4u $ ten times the strength of XMup on a tenth of its area
+XMassist_en starved ack_n assist avdd sg13_lv_pmos w=1u l=0.13u $ plain switch
+XMack_invp ack_n ack avdd avdd sg13_lv_pmos w=0.15u l=1u $ long to cut the leak when dvdd sits under avdd
+XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u
 
 * second inverter
-XMp2 vout starved avdd avdd sg13_lv_pmos w=1u l=0.13u $ strong pull-up trips early on the falling starved node
-XMn2 vout starved stack2 avss sg13_lv_nmos w=0.15u l=0.13u $ stacked minimum pull-down keeps the trip point high
-XMn2_low stack2 starved avss avss sg13_lv_nmos w=0.15u l=0.13u
-
-* firing accelerator
-XMboost boost1 starved avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ short for gain once the starved node leaves avdd
-XMboost_stack boost2 starved boost1 avdd sg13_lv_pmos w=0.5u l=0.13u $ stacked pair cuts the leak into vmem during the ramp
-XMboost_ack boost3 ack boost2 avdd sg13_lv_pmos w=0.5u l=0.13u $ off during the reset
-XMboost_out vmem vout boost3 avdd sg13_lv_pmos w=0.5u l=0.13u $ off once fired, so vmem waits near the threshold for ack
+* During the ramp its pull-down is a source of a few nA, so vout leaves avss while the starved node
+* is still about 0.4 V under avdd. The ack branch makes it strong again for the end of the reset.
+XMp2 vout starved avdd avdd sg13_lv_pmos w=1u l=0.13u $ wide and short for gain just under avdd
+XMn2_limit vout vbn_starve avss avss sg13_lv_nmos w=0.3u l=4u $ about 3 nA sets the trip point high
+XMn2 vout starved reset_pull avss sg13_lv_nmos w=0.3u l=0.13u $ ends the request within 2 ns once ack is high
+XMn2_ack reset_pull ack avss avss sg13_lv_nmos w=0.3u l=0.13u
 
 * request driver
 XMp3 drive vout avdd avdd sg13_lv_pmos w=0.6u l=0.13u $ first taper stage
@@ -157,5 +182,5 @@ XCreq req_n avss cparasitic c=2f
 * reset stack
 XMreset_ack vmem ack reset1 avss sg13_lv_nmos w=1u l=0.13u $ wide so the drop stays on the current source
 XMreset_out reset1 vout reset2 avss sg13_lv_nmos w=1u l=0.13u
-XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=10u l=2u $ 67 times the bias diode width, about 2 uA for a 50 ns reset
+XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=1u l=2u m=25 $ 25 bias diode units, about 1.3 uA empties vmem from avdd within 50 ns
 .ends macula_pixel
