@@ -67,6 +67,9 @@ Xbuf_probe ack_probe ack_probe_in dvdd 0 sg13g2_buf_1
 Xprobe avdd 0 pd_probe ack_probe req_probe vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Rpull_probe dvdd req_probe 100k
 .param force = {0.5*vdd}
+
+* The sweep crosses a node with a gain of several hundred, which needs more iterations a point than the default.
+.option itl2=500
 Vforce xprobe.vmem 0 dc {force} ac 1
 
 * The other pixels are held below the threshold while the probe is swept, because a pixel and its

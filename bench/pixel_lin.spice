@@ -5,8 +5,9 @@ macula-trim pixel rate against photocurrent at mid code
 * a membrane at the supply fires at once, so every run starts with a spike
 .ic v(xpixel.vmem)={vdd}
 
-* Accepted at 1e-3: at 1e-4 the slow creep through the threshold at 215 pA stops on a too small timestep.
-.option reltol=1e-3
+* Rates are taken over whole periods, so 1e-3 is enough. With gear or with the default ten iterations
+* a time point the solver stops on a too small timestep as the membrane creeps through the threshold.
+.option reltol=1e-3 itl4=100 method=trap
 
 .control
 save req_n dvdd

@@ -159,9 +159,9 @@ Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 .ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.55 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40
 + v(xrow.xpixel5.vmem)=0.35 v(xrow.xpixel6.vmem)=0.30 v(xrow.xpixel7.vmem)=0.25
 
-* The figures are clock counts, so 1e-3 is enough, and 1e-4 triples the run time. With the default
-* ten iterations a time point the solver stops on a too small timestep as pixel 0 fires.
-.option reltol=1e-3 itl4=100
+* The figures are clock counts, so 1e-3 is enough, and 1e-4 triples the run time. With gear or with
+* the default ten iterations a time point the solver stops on a too small timestep as pixel 0 fires.
+.option reltol=1e-3 itl4=100 method=trap
 
 .control
 save req_n0 trim0_3 trim0_4 rst_a dvdd

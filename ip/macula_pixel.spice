@@ -1,6 +1,6 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
-* mirror input, 38 units
+* mirror input, 37 units
 XMin1 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ narrow and long so the diode keeps its drain out of the linear region
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
@@ -38,7 +38,6 @@ XMin34 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin35 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin36 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin37 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin38 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XCpd pd avss cparasitic c=5f
 
 * base output, 28 units
@@ -73,7 +72,7 @@ XMbase28 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 
 * trim branch 0, 1 units
 XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.3u l=0.13u $ switches pass picoamps, minimum size
+XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.3u l=0.13u $ switches pass nanoamps, minimum size
 XMdump0 avss trim0_avdd branch0 avdd sg13_lv_pmos w=0.3u l=0.13u
 
 * trim branch 1, 2 units
@@ -180,7 +179,7 @@ XMreq req_n gate avss avss sg13_lv_nmos w=2u l=0.13u $ well over 40 uA plus the 
 XCreq req_n avss cparasitic c=2f
 
 * reset stack
-XMreset_ack vmem ack reset1 avss sg13_lv_nmos w=1u l=0.13u $ wide so the drop stays on the current source
+XMreset_ack vmem ack reset1 avss sg13_lv_nmos w=0.3u l=0.13u $ least gate area on vmem, its gate leak at 70 C rivals a 100 pA input
 XMreset_out reset1 vout reset2 avss sg13_lv_nmos w=1u l=0.13u
 XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=1u l=2u m=25 $ 25 bias diode units, about 1.3 uA empties vmem from avdd within 50 ns
 .ends macula_pixel

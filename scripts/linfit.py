@@ -3,20 +3,15 @@
 import os
 import sys
 
+from columns import read_rows
+
 
 def read_points(path):
     points = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
-            if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: expected current and rate, got {line.strip()!r}")
-            current, rate = (float(field) for field in fields)
-            if not (current > 0 and rate > 0):
-                raise ValueError(f"{path}:{number}: current and rate must be positive")
-            points.append((current, rate))
+    for number, (current, rate) in read_rows(path, 2):
+        if not (current > 0 and rate > 0):
+            raise ValueError(f"{path}:{number}: current and rate must be positive")
+        points.append((current, rate))
     if len(points) < 3:
         raise ValueError(f"{path}: {len(points)} points, a fit needs at least 3")
     return points

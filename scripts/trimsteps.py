@@ -3,25 +3,20 @@
 import os
 import sys
 
+from columns import read_rows
+
 CODES = 32
 MID_CODE = 16
 
 
 def read_currents(path):
     currents = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
-            if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: expected code and current, got {line.strip()!r}")
-            code, current = int(float(fields[0])), float(fields[1])
-            if code in currents:
-                raise ValueError(f"{path}:{number}: code {code} given twice")
-            if not 0 <= code < CODES:
-                raise ValueError(f"{path}:{number}: code {code} out of range")
-            currents[code] = current
+    for number, (code, current) in read_rows(path, 2):
+        if code != int(code) or not 0 <= code < CODES:
+            raise ValueError(f"{path}:{number}: code {code} out of range")
+        if int(code) in currents:
+            raise ValueError(f"{path}:{number}: code {int(code)} given twice")
+        currents[int(code)] = current
     missing = sorted(set(range(CODES)) - set(currents))
     if missing:
         raise ValueError(f"{path}: codes missing: {missing}")

@@ -48,7 +48,7 @@ class LinFit(unittest.TestCase):
         self.assertEqual(result.stdout.strip(), "lin_error_pct = 1.6024")
 
     def test_bad_inputs_fail(self):
-        for name in ("lin_garbled.dat", "lin_two_points.dat", "no_such_file.dat"):
+        for name in ("lin_garbled.dat", "lin_two_points.dat", "lin_not_finite.dat", "no_such_file.dat"):
             result = run_script(os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertNotIn("lin_error_pct", result.stdout, name)
