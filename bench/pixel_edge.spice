@@ -156,7 +156,7 @@ let held = late_peak lt half
 echo "req_held = $&held"
 
 * overshoot and charge per period
-meas tran stop_time when v(xnormal.vout)=$&level90 fall=1
+meas tran stop_time when v(xnormal.vout)=$&half fall=1
 meas tran vmem_stop find v(xnormal.vmem) at=$&stop_time
 let settled = release_normal + 200e-9
 meas tran vmem_low find v(xnormal.vmem) at=$&settled

@@ -17,7 +17,7 @@ let index = 0
 while index < length(currents)
   let current = currents[index]
   alter ipd dc = $&current
-  let periods = 1 + 2 * (current >= 1n)
+  let periods = 1 + 2 * (current ge 1n)
   let stop = (periods + 1.5) * 36f / current + 2u
   let step = stop / 4000
   tran $&step $&stop 0 $&step

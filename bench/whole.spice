@@ -164,17 +164,22 @@ Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 .option reltol=1e-3 itl4=100 method=trap
 
 .control
-save req_n0 trim0_3 trim0_4 rst_a dvdd
+save req_n0 trim0_3 trim0_4 rst_a
+
+* The run stops at pixel 0's first decision, which sets trial bit 3 whether or not bit 4 is kept.
+let high = @vdvdd[dc]
+let half = high / 2
+let decided = 0.9 * high
+stop when v(trim0_3) > $&decided
 tran 10n 86u 0 50n
-let half = v(dvdd)[0] / 2
 
 meas tran release when v(rst_a)=$&half rise=1
 meas tran decision when v(trim0_3)=$&half rise=1
-let after = decision + 200n
-meas tran kept find v(trim0_4) at=$&after
 let first_decision_us = (decision - release) * 1e6
-let kept_bit = kept gt half
 echo "first_decision_us = $&first_decision_us"
+
+* bit 4 has settled at either rail by the time bit 3 has risen to 90%
+let kept_bit = v(trim0_4)[length(time) - 1] gt half
 echo "kept_bit = $&kept_bit"
 
 * the discarded spike and the four periods after it, seen at the pixel
@@ -182,9 +187,9 @@ meas tran spike1 when v(req_n0)=$&half fall=1 from=$&release
 meas tran spike5 when v(req_n0)=$&half fall=5 from=$&release
 let first_count = floor((spike5 - spike1) * 10e6)
 let period_6n_us = (spike5 - spike1) / 4 * 1e6
+let target_distance_pct = (176 - first_count) / first_count * 100
 echo "first_count = $&first_count"
 echo "period_6n_us = $&period_6n_us"
-let target_distance_pct = (176 - first_count) / first_count * 100
 echo "target_distance_pct = $&target_distance_pct"
 .endc
 

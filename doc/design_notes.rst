@@ -8,37 +8,62 @@ mismatch unless stated.
 Pixel
 -----
 
-Reset current ten times too high
-   The reset source's gate-drain capacitance coupled the stack node into
-   the high-impedance vrefr line, and a 0.3/0.5 diode against a 15/0.5
-   device gave 2.6 to 4.8 uA from narrow-width and drain-induced effects.
-   The membrane was pulled to -0.1 V. vrefr now carries a 200 fF hold
-   capacitor, and the diode and the pixel device share l = 2 um with the
-   width ratio set by simulation.
+Reset current ratio
+   The first cut mirrored a 0.15 um wide vrefr diode into a 10 um wide reset
+   source. In weak inversion the narrow-width threshold shift made the reset
+   current 2.6 times the intended value at tt, 3.5 uA at ss and 0.7 uA at
+   ff, which caused the large overshoot at ss and a 55 ns reset at ff. A
+   single 25 um device gave 4.2 times the current of 25 unit copies, and an
+   l = 0.5 um pair 7.8 uA from drain-induced barrier lowering. The diode and
+   the reset source are now the same w = 1 um, l = 2 um unit, the source
+   being 25 of them (1.43, 1.22 and 1.86 uA at tt, ss and ff).
 
-Overshoot over 250 mV
-   A 0.15/10 pull-up in the first inverter worked in moderate inversion,
-   so the inverter's gain near its threshold was low. A 0.5/4 pull-up in
-   weak inversion replaced it.
+Coupling into vrefr
+   The reset source's gate-drain capacitance kicked the high-impedance
+   vrefr line when the stack turned on, and the membrane was pulled to
+   -0.1 V. vrefr carries a 200 fF hold capacitor, and vbn_starve one of
+   100 fF.
 
-Reset over 50 ns at 1 uA
-   With the planned 1 uA the reset took more than 50 ns at tt. A second
-   pull-up enabled by ack moved the threshold seen with ack high and was
-   removed. The reset source now carries about 2 uA, which costs some
-   overshoot.
+Overshoot of 200 to 330 mV
+   The starved node must rise about 0.3 V at 20 nA before vout stops the
+   reset, so the reset ran far past the threshold and the charge per period
+   reached 45 to 58 fC. A pull-up that ack enables beside the first
+   inverter's own now raises the threshold by about 73 mV during the reset,
+   and the second inverter's pull-down is a current source of about 3 nA
+   with a strong branch enabled by ack. dv_stop fell to 31 mV at tt and 63 mV
+   at ss. A weaker assist cut the hysteresis but raised dv_stop to 89 mV and
+   the reset to 53 ns, and was reverted.
 
-Firing accelerator too weak
-   The starved node creeps down for hundreds of nanoseconds before the
-   accelerator's feedback takes over, and the creep depends on the input
-   (t_fire_100p_ns 647 and t_fire_10n_ns 266 at tt in the first cut). A
-   wider accelerator loads the starved node and made both worse.
+Pixel stalled at ff and 70 C
+   At 100 pA the pixel never fired, because the gate of the ack device in
+   the reset stack leaked about 0.9 nA from the membrane into ack. The
+   device is now 0.3/0.13, the least gate area on the membrane.
 
-Timestep too small at the slow creep
-   At 215 pA the transient stopped while the membrane crept through the
-   threshold, with the photodiode named as the device in trouble. The
-   default current tolerance of 1 pA is larger than the currents on the pd
-   and membrane nodes. abstol is now 1 fA for every bench, and the
-   linearity benches run at reltol 1e-3.
+Firing accelerator removed
+   A PMOS from avdd gated by the starved node, in series with devices that
+   ack and vout turn off, stays off during the ramp as it must. It did not
+   shorten the firing time measurably, because the starved node has to fall
+   a threshold voltage before the device conducts, which is most of the
+   firing time, and a wider device loaded the starved node and slowed it.
+   A latch from the starved node gated by vout was bistable against the
+   pull-up and broke the threshold sweep. Both were removed. t_fire stays
+   at 465 ns (100 pA) and 244 ns (10 nA) at tt, and the linearity row is
+   judged on the measured rates.
+
+Timestep too small as a pixel fires
+   Transients stopped on a too small timestep as a pixel fired or crept
+   through its threshold, with the photodiode (the kit's dantenna) named
+   as the device in trouble. With the diode's series resistance or its
+   soft breakdown removed from a local copy of the model the same run
+   went through, and so did a plain 100 fF capacitor in its place, so the
+   Newton iteration fails on the diode's internal node. A current
+   tolerance of 1 fA made it worse, and 1 pA (the default) or 100 fA
+   passed. Every bench now runs at abstol 100 fA, which is still two
+   decades under the smallest photocurrent. The linearity benches and the
+   whole bench also need the trapezoidal method and 100 iterations a time
+   point, at reltol 1e-3, which is ample for rates and counts taken over
+   whole periods. The threshold sweep of pixel_edge needs 500 iterations
+   for its DC points. The benches keep the kit's model unchanged.
 
 Reference and selector
 ----------------------
@@ -73,10 +98,10 @@ Logic outputs at zero in the DC point
    clock edge.
 
 Run time of the whole bench
-   At reltol 1e-4 the row took 15 Newton iterations a time point, and gear
-   stopped on a too small timestep in pixel 0's photodiode while pd0
-   settled. The deck runs at reltol 1e-3 with the trapezoidal method, which
-   is ample for figures counted in clock cycles.
+   At reltol 1e-4 the row took 15 Newton iterations a time point, and 3 us
+   of it took nearly three minutes. The deck runs at reltol 1e-3, which is
+   ample for figures counted in clock cycles, and takes about 12 minutes at
+   tt for 86 us.
 
 Logic
 -----

@@ -33,9 +33,12 @@ is listed in ``signoff/pending`` and does not exist yet.
        charge lost meanwhile grows as the square root of the input and
        bends the rate by 4 to 6%.
      - high
-     - A firing accelerator takes the membrane through the threshold in a
-       time that does not depend on the input.
-     - pixel_edge (t_fire_100p_ns, t_fire_10n_ns), pixel_lin (linearity)
+     - A firing accelerator was planned. The one built, a PMOS gated by the
+       starved node, did not shorten the firing time and was removed (see
+       the design notes). The firing time stays input dependent, 465 ns at
+       100 pA and 244 ns at 10 nA at tt, and is listed as open.
+     - pixel_edge (t_fire_100p_ns, t_fire_10n_ns), pixel_lin (linearity,
+       4.08% at tt)
    * - R3
      - The pd node settles with a tail of 33 to 36 us at ss and 0 C, longer
        than the first planned wait, and successive approximation never
@@ -89,11 +92,10 @@ is listed in ``signoff/pending`` and does not exist yet.
        starving device conducts until firing. A 1 nA pixel would fire every
        1.8 us and a dark pixel would fire too.
      - high
-     - The accelerator is a PMOS gated by the starved node, off during the
-       ramp and on only while that node falls, in series with devices that
-       ack and vout turn off.
-     - pixel_edge (t_fire), pixel_lin, idle (a copy of 20 nA would show
-       as supply current)
+     - No copy of the inverter's current feeds the membrane. The PMOS
+       accelerator gated by the starved node, off during the ramp, was
+       built and then removed because it did not help (R2).
+     - pixel_rate and idle (a 20 nA copy would show in both), pixel_lin
    * - R10
      - A short reset pulse after done gives pixel 0 no settling time,
        because iref has long been present but pd0 only now starts to fall

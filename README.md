@@ -21,7 +21,7 @@ RESULTS_TABLE
 
 | Block | File | Contents |
 |---|---|---|
-| macula_pixel | ip/macula_pixel.spice | trim mirror of 1 um2 units with steered branches, 100 fF membrane and 20 fF feedback cap_cmim, starved first inverter with firing accelerator, two plain inverters, open-drain request, reset stack |
+| macula_pixel | ip/macula_pixel.spice | trim mirror of 1 um2 units with steered branches, 100 fF membrane and 20 fF feedback cap_cmim, starved first inverter with a reset assist, two plain inverters, open-drain request, reset stack |
 | macula_bias | ip/macula_bias.spice | cascoded diode stack for iref, mirrors that set vbn_starve (20 nA a pixel) and vrefr (reset current) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
