@@ -30,8 +30,9 @@ Overshoot of 200 to 330 mV
    reached 45 to 58 fC. A pull-up that ack enables beside the first
    inverter's own now raises the threshold by about 73 mV during the reset,
    and the second inverter's pull-down is a current source of about 3 nA
-   with a strong branch enabled by ack. dv_stop fell to 31 mV at tt and 63 mV
-   at ss. A weaker assist cut the hysteresis but raised dv_stop to 89 mV and
+   with a strong branch enabled by ack. dv_stop, taken where vout falls
+   through half the supply, is now 110 mV at tt, 133 mV at ss and 64 mV at
+   ff. A weaker assist cut the hysteresis but raised dv_stop to 89 mV and
    the reset to 53 ns, and was reverted.
 
 Pixel stalled at ff and 70 C
@@ -56,12 +57,13 @@ Timestep too small as a pixel fires
    as the device in trouble. With the diode's series resistance or its
    soft breakdown removed from a local copy of the model the same run
    went through, and so did a plain 100 fF capacitor in its place, so the
-   Newton iteration fails on the diode's internal node. A current
-   tolerance of 1 fA made it worse, and 1 pA (the default) or 100 fA
-   passed. Every bench now runs at abstol 100 fA, which is still two
-   decades under the smallest photocurrent. The linearity benches and the
-   whole bench also need the trapezoidal method and 100 iterations a time
-   point, at reltol 1e-3, which is ample for rates and counts taken over
+   Newton iteration fails on the diode's internal node. In the whole
+   bench a current tolerance of 1 fA made it worse and 100 fA passed, while
+   the linearity benches need 1 fA to get through the slow creep. Every
+   bench runs at abstol 100 fA, two decades under the smallest
+   photocurrent, and the linearity benches at 1 fA. The linearity benches
+   and the whole bench also need the trapezoidal method and 100 iterations
+   a time point, at reltol 1e-3, which is ample for rates and counts taken over
    whole periods. The threshold sweep of pixel_edge needs 500 iterations
    for its DC points. The benches keep the kit's model unchanged.
 

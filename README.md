@@ -15,7 +15,34 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/macula.toml -j 8`, the sign-off step of `make test`, on the schematic netlists of this revision with the kit's estimated wire loads. The linearity figures come from `signoff sim` of pixel_lin at each corner after its solver tolerance was last changed. No block is drawn yet, so nothing is extracted, and the model rows wait for the row model. The verdict is SIGNOFF OPEN, with every unmet row in signoff/pending.
+
+| Row | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| first_decision_tt | at most 35 us | 19.65 us | tt_1v20_27c | schematic | met |
+| first_decision | at most 35 us | 23.95 us (tt 19.65, ff 12.95) | ss_1v08_0c | schematic | met |
+| untrimmed_rate | 31.25 to 52.08 kHz | 32.85 to 72.70 kHz over 24 samples, 8 outside | ff_1v32_70c | schematic, 8 mismatch samples a corner | missed |
+| linearity | at most 5% | 4.69% (tt 4.08%), ff not measured | ss_1v08_0c | schematic | open, the ff transient stops on a too small timestep |
+| linearity_30p (stretch) | at most 5% | not measured | tt_1v20_27c | schematic | the 30 pA transient stops on a too small timestep |
+| request_edge | at most 10 ns | 0.59 ns | ss_1v08_0c | schematic | met |
+| reset_time | at most 50 ns | 21.5 ns (tt 15.0, ff 7.0) | ss_1v08_0c | schematic | met |
+| request_hold | held (1) | 1 at every corner | | schematic | met |
+| trim_step_min | at least 1% | 2.265% | tt_1v20_27c | schematic, operating points | met |
+| trim_step_max | at most 3.5% | 2.347% | ff_1v32_70c | schematic, operating points | met |
+| supply_current | at most 0.6 uA | 0.289 uA | tt_1v20_27c | schematic | met |
+| rate_mismatch, cal_time, cal_error, first_decision_model, model_agreement | | | | model | not built |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | logic | not built |
+
+Figures printed beside the rows by the same run:
+
+| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| first count at code 16 (target 176) | 157 | 191 | 118 |
+| first kept bit | 0 | 1 | 0 |
+| charge per period q_fc | 26.9 fC | 30.6 fC | 19.5 fC |
+| overshoot dv_stop_mv | 110 mV | 133 mV | 64 mV |
+| t_fire at 100 pA / 10 nA | 465 / 245 ns | 628 / 335 ns | 284 / 159 ns |
+| membrane capacitance | 140 fF | 148 fF | 128 fF |
 
 ## Blocks
 
