@@ -1,7 +1,7 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
 * mirror input, 37 units
-XMin1 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ narrow and long so the diode keeps its drain out of the linear region
+XMin1 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ 1 um2 unit, weak inversion down to 50 pA
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMin4 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
@@ -41,7 +41,7 @@ XMin37 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XCpd pd avss cparasitic c=5f
 
 * base output, 28 units
-XMbase1 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMbase1 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ same unit as the input, 28 always on
 XMbase2 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMbase3 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMbase4 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
@@ -70,8 +70,8 @@ XMbase26 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMbase27 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 XMbase28 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
 
-* trim branch 0, 1 units
-XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+* trim branch 0, 1 unit
+XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ same unit, binary branches of 1 to 16
 XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.3u l=0.13u $ switches pass nanoamps, minimum size
 XMdump0 avss trim0_avdd branch0 avdd sg13_lv_pmos w=0.3u l=0.13u
 
