@@ -5,10 +5,9 @@ macula-trim pixel rate against photocurrent at mid code, from 30 pA
 * a membrane at the supply fires at once, so every run starts with a spike
 .ic v(xpixel.vmem)={vdd}
 
-* Rates are taken over whole periods, so 1e-3 is enough. With gear, with the default ten iterations
-* a time point or at abstol 100 fA the solver stops on a too small timestep as the membrane creeps
-* through the threshold.
-.option reltol=1e-3 itl4=100 method=trap abstol=1e-15
+* With gear, with the default ten iterations a time point, at abstol 100 fA or at reltol 1e-3 the
+* solver stops on a too small timestep as the membrane creeps through the threshold at some corner.
+.option reltol=1e-4 itl4=100 method=trap abstol=1e-15
 
 .control
 save req_n dvdd

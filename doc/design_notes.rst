@@ -63,8 +63,10 @@ Timestep too small as a pixel fires
    bench runs at abstol 100 fA, two decades under the smallest
    photocurrent, and the linearity benches at 1 fA. The linearity benches
    and the whole bench also need the trapezoidal method and 100 iterations
-   a time point, at reltol 1e-3, which is ample for rates and counts taken over
-   whole periods. The threshold sweep of pixel_edge needs 500 iterations
+   a time point. The whole bench runs at reltol 1e-3, which is ample for
+   counts of clock cycles. The linearity benches need reltol 1e-4 to get
+   through ff at all, and their figure moves by 0.3% between 1e-3 and 1e-4
+   at ss. The threshold sweep of pixel_edge needs 500 iterations
    for its DC points. The benches keep the kit's model unchanged.
 
 Reference and selector

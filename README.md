@@ -22,7 +22,7 @@ The figures below come from `signoff run signoff/macula.toml -j 8`, the sign-off
 | first_decision_tt | at most 35 us | 19.65 us | tt_1v20_27c | schematic | met |
 | first_decision | at most 35 us | 23.95 us (tt 19.65, ff 12.95) | ss_1v08_0c | schematic | met |
 | untrimmed_rate | 31.25 to 52.08 kHz | 32.85 to 72.70 kHz over 24 samples, 8 outside | ff_1v32_70c | schematic, 8 mismatch samples a corner | missed |
-| linearity | at most 5% | 4.69% (tt 4.08%), ff not measured | ss_1v08_0c | schematic | open, the ff transient stops on a too small timestep |
+| linearity | at most 5% | 5.01% (tt 4.33%, ff 1.53%) | ss_1v08_0c | schematic | missed |
 | linearity_30p (stretch) | at most 5% | not measured | tt_1v20_27c | schematic | the 30 pA transient stops on a too small timestep |
 | request_edge | at most 10 ns | 0.59 ns | ss_1v08_0c | schematic | met |
 | reset_time | at most 50 ns | 21.5 ns (tt 15.0, ff 7.0) | ss_1v08_0c | schematic | met |
