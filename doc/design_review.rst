@@ -38,7 +38,7 @@ is listed in ``signoff/pending`` and does not exist yet.
        the design notes). The firing time stays input dependent, 465 ns at
        100 pA and 244 ns at 10 nA at tt, and is listed as open.
      - pixel_edge (t_fire_100p_ns, t_fire_10n_ns), pixel_lin (linearity,
-       4.08% at tt)
+       4.33% at tt, missed at ss with 5.01%)
    * - R3
      - The pd node settles with a tail of 33 to 36 us at ss and 0 C, longer
        than the first planned wait, and successive approximation never

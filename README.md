@@ -139,4 +139,4 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 
 Every bench feeds the IP through the kit's photodiode (dantenna, 10 x 10 um) with a current source across it, drives logic levels through sg13g2_buf_1 on dvdd and loads each request line with the receiver (100 kOhm pull-up, 200 fF, acknowledge 20 ns after the request with 1 ns edges). The logic's 10 MHz clock is an XSPICE oscillator inside the digital domain, because it drives no analog node.
 
-Open rows and parts that are not built yet are listed in signoff/pending, which CI prints. A run of `.ci/run` on a clean clone took 806 s on 8 cores, most of it the three whole-row runs, which run in parallel and stop at the first decision.
+Open rows and parts that are not built yet are listed in signoff/pending, which CI prints. A run of `.ci/run` on a clean clone took 835 s on 8 cores, most of it the three whole-row runs, which run in parallel and stop at the first decision.
