@@ -29,10 +29,13 @@ Xbias avdd 0 iref vbn vcn vbn_starve vrefr macula_bias
 Xpixel avdd 0 pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
 Rpull dvdd req_n 100k
 Cline req_n 0 200f
-Vack ack 0 0
+Vack ack_in 0 0
+Xbuf_ack ack ack_in dvdd 0 sg13g2_buf_1
 
 * The membrane is held at the middle of its ramp, so the output current is the one that charges it.
 Vmem xpixel.vmem 0 {vmem_mid}
+* 0.54 V at tt and 0.47 V at ss lie mid-ramp. At ff the ramp sits higher, but up to its 0.98 V
+* threshold the output units still have 0.34 V of drain voltage.
 .param vmem_mid = {0.62 * vdd - 0.2}
 
 .control

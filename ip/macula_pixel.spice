@@ -122,10 +122,10 @@ XMjoin4 vmem trim4_inv branch4 avdd sg13_lv_pmos w=0.3u l=0.13u
 XMdump4 avss trim4_avdd branch4 avdd sg13_lv_pmos w=0.3u l=0.13u
 
 * trim level shift to avdd
-XMtrim_invn0 trim0_inv trim0 avss avss sg13_lv_nmos w=0.15u l=0.13u
+XMtrim_invn0 trim0_inv trim0 avss avss sg13_lv_nmos w=0.15u l=0.13u $ static level, minimum size
 XMtrim_invp0 trim0_inv trim0 avdd avdd sg13_lv_pmos w=0.15u l=1u $ long to cut the leak when dvdd sits under avdd
-XMtrim_bufn0 trim0_avdd trim0_inv avss avss sg13_lv_nmos w=0.15u l=0.13u
-XMtrim_bufp0 trim0_avdd trim0_inv avdd avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim_bufn0 trim0_avdd trim0_inv avss avss sg13_lv_nmos w=0.15u l=0.13u $ static level, minimum size
+XMtrim_bufp0 trim0_avdd trim0_inv avdd avdd sg13_lv_pmos w=0.15u l=0.13u $ input already at avdd levels
 XMtrim_invn1 trim1_inv trim1 avss avss sg13_lv_nmos w=0.15u l=0.13u
 XMtrim_invp1 trim1_inv trim1 avdd avdd sg13_lv_pmos w=0.15u l=1u
 XMtrim_bufn1 trim1_avdd trim1_inv avss avss sg13_lv_nmos w=0.15u l=0.13u
@@ -160,7 +160,7 @@ XCstarved starved avss cparasitic c=1f
 XMassist assist vmem avdd avdd sg13_lv_pmos w=0.3u l=0.4u $ ten times the strength of XMup on a tenth of its area
 XMassist_en starved ack_n assist avdd sg13_lv_pmos w=1u l=0.13u $ plain switch
 XMack_invp ack_n ack avdd avdd sg13_lv_pmos w=0.15u l=1u $ long to cut the leak when dvdd sits under avdd
-XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u
+XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u $ drives one switch gate
 
 * second inverter
 * During the ramp its pull-down is a source of a few nA, so vout leaves avss while the starved node
@@ -172,14 +172,14 @@ XMn2_ack reset_pull ack avss avss sg13_lv_nmos w=0.3u l=0.13u
 
 * request driver
 XMp3 drive vout avdd avdd sg13_lv_pmos w=0.6u l=0.13u $ first taper stage
-XMn3 drive vout avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMn3 drive vout avss avss sg13_lv_nmos w=0.3u l=0.13u $ half the pmos, the rising vout edge is the one that counts
 XMp4 gate drive avdd avdd sg13_lv_pmos w=2u l=0.13u $ drives the open-drain gate in under 1 ns
-XMn4 gate drive avss avss sg13_lv_nmos w=1u l=0.13u
+XMn4 gate drive avss avss sg13_lv_nmos w=1u l=0.13u $ releases the request within a nanosecond
 XMreq req_n gate avss avss sg13_lv_nmos w=2u l=0.13u $ well over 40 uA plus the pull-up at ss, 1.08 V, 0 C
 XCreq req_n avss cparasitic c=2f
 
 * reset stack
 XMreset_ack vmem ack reset1 avss sg13_lv_nmos w=0.3u l=0.13u $ least gate area on vmem, its gate leak at 70 C rivals a 100 pA input
-XMreset_out reset1 vout reset2 avss sg13_lv_nmos w=1u l=0.13u
+XMreset_out reset1 vout reset2 avss sg13_lv_nmos w=1u l=0.13u $ wide so the drop stays on the current source
 XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=1u l=2u m=25 $ 25 bias diode units, about 1.3 uA empties vmem from avdd within 50 ns
 .ends macula_pixel

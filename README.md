@@ -27,8 +27,8 @@ The figures below come from `signoff run signoff/macula.toml -j 8`, the sign-off
 | request_edge | at most 10 ns | 0.59 ns | ss_1v08_0c | schematic | met |
 | reset_time | at most 50 ns | 21.5 ns (tt 15.0, ff 7.0) | ss_1v08_0c | schematic | met |
 | request_hold | held (1) | 1 at every corner | | schematic | met |
-| trim_step_min | at least 1% | 2.265% | tt_1v20_27c | schematic, operating points | met |
-| trim_step_max | at most 3.5% | 2.347% | ff_1v32_70c | schematic, operating points | met |
+| trim_step_min | at least 1% | 2.264% | tt_1v20_27c | schematic, operating points | met |
+| trim_step_max | at most 3.5% | 2.345% | ff_1v32_70c | schematic, operating points | met |
 | supply_current | at most 0.6 uA | 0.289 uA | tt_1v20_27c | schematic | met |
 | rate_mismatch, cal_time, cal_error, first_decision_model, model_agreement | | | | model | not built |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | logic | not built |
