@@ -6,7 +6,7 @@ COSIM_RTL := rtl/macula_cal_cosim.sv $(CAL_RTL)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS      ?= 8
 
-.PHONY: all cosim whole test test-logic test-unit signoff clean
+.PHONY: all cosim whole test test-logic test-unit signoff clean layout layout-png
 
 all: cosim
 
@@ -34,13 +34,20 @@ whole: cosim
 test: test-unit test-logic signoff
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
-signoff: cosim
+signoff: cosim layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# the drawn pixel from its script; the GDS is built, never committed
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/macula_pixel.py
+
+layout-png: layout
+	python3 layout/plot_layout.py
 
 test-logic: $(LOGIC_DIR)/macula_cal_tb.log $(COSIM_DIR)/macula_cal_cosim.log
 
@@ -63,3 +70,9 @@ test-unit:
 
 clean:
 	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
+# CI. It writes doc/crossings.rst, and fails after writing it if any run failed.
+.PHONY: crossings
+crossings:
+	python3 crossings/crossings.py --jobs 2

@@ -18,21 +18,21 @@ Xb_high high high_in dvdd 0 sg13g2_buf_1
 Xb_low low low_in dvdd 0 sg13g2_buf_1
 
 * photodiodes at 1 nA
-Xd0 0 pd0 dantenna w=10u l=10u
+Xd0 0 pd0 dpantenna w=10u l=10u
 Ipd0 pd0 0 1n
-Xd1 0 pd1 dantenna w=10u l=10u
+Xd1 0 pd1 dpantenna w=10u l=10u
 Ipd1 pd1 0 1n
-Xd2 0 pd2 dantenna w=10u l=10u
+Xd2 0 pd2 dpantenna w=10u l=10u
 Ipd2 pd2 0 1n
-Xd3 0 pd3 dantenna w=10u l=10u
+Xd3 0 pd3 dpantenna w=10u l=10u
 Ipd3 pd3 0 1n
-Xd4 0 pd4 dantenna w=10u l=10u
+Xd4 0 pd4 dpantenna w=10u l=10u
 Ipd4 pd4 0 1n
-Xd5 0 pd5 dantenna w=10u l=10u
+Xd5 0 pd5 dpantenna w=10u l=10u
 Ipd5 pd5 0 1n
-Xd6 0 pd6 dantenna w=10u l=10u
+Xd6 0 pd6 dpantenna w=10u l=10u
 Ipd6 pd6 0 1n
-Xd7 0 pd7 dantenna w=10u l=10u
+Xd7 0 pd7 dpantenna w=10u l=10u
 Ipd7 pd7 0 1n
 
 * receivers
@@ -61,8 +61,14 @@ Xrow avdd 0 dvdd 0 iref
 + low low low low low low low low low
 + macula_row
 
+* Without a starting guess on pd the operating point search fails at ss.
+.nodeset v(pd0)={vdd-0.38} v(pd1)={vdd-0.38} v(pd2)={vdd-0.38} v(pd3)={vdd-0.38} v(pd4)={vdd-0.38} v(pd5)={vdd-0.38} v(pd6)={vdd-0.38} v(pd7)={vdd-0.38}
+
 * The request loop has no dc point, so every membrane starts at its own level and the pixels fire out of step.
 .ic v(xrow.xpixel0.vmem)=0.8 v(xrow.xpixel1.vmem)=0.7 v(xrow.xpixel2.vmem)=0.6 v(xrow.xpixel3.vmem)=0.5 v(xrow.xpixel4.vmem)=0.4 v(xrow.xpixel5.vmem)=0.3 v(xrow.xpixel6.vmem)=0.2 v(xrow.xpixel7.vmem)=0.1
+
+* The photodiode model stops gear on a too small timestep as a pixel fires at the default 100 fA.
+.option reltol=1e-3 itl4=100 abstol=1e-12
 
 .save i(vavdd) v(req_n0)
 .tran 20n 58u

@@ -27,8 +27,10 @@ Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
 Xrefsel avdd 0 vbn iref ref_en sel0 sel1 0 0 0 0 0 0 pd0 avdd avdd avdd avdd avdd avdd avdd macula_refsel
 
 * dark photodiode
-Xd0 0 pd0 dantenna w=10u l=10u
-Ipd0 pd0 0 0
+* With no current at all the operating point at tt stops on the diode, so it carries 10 pA, a fifth
+* of the lowest photocurrent.
+Xd0 0 pd0 dpantenna w=10u l=10u
+Ipd0 pd0 0 10p
 
 * pixel 0 with its receiver
 * The zero-volt source only reads the current that the pixel's input device supplies.
@@ -36,17 +38,18 @@ Vsense pd0_pixel pd0 0
 Xpixel avdd 0 pd0_pixel ack0 req_n0 vbn_starve vrefr trim_low trim_low trim_low trim_low trim4 macula_pixel
 Xreceiver req_n0 ack0 dvdd 0 receiver
 
-* The request loop has no dc point, so the membrane starts empty.
-.ic v(xpixel.vmem)=0
+* The request loop has no dc point, so the membrane starts low. From 0.4 of the supply up the
+* operating point at ss alternates with the receiver.
+.ic v(xpixel.vmem)={0.3*vdd}
 
 .save i(vsense) v(pd0) v(sel_in) v(req_n0)
-.tran 20n 100u
+.tran 20n 200u
 
 .control
 run
 
 * selection edge and firing period
-meas tran sel_high find v(sel_in) at=99u
+meas tran sel_high find v(sel_in) at=199u
 let half = sel_high / 2
 set half = "$&half"
 meas tran t_sel when v(sel_in)=$half rise=1
@@ -54,36 +57,16 @@ meas tran t_last when v(req_n0)=$half fall=last
 let before_last = t_last - 100n
 set before_last = "$&before_last"
 meas tran t_prev when v(req_n0)=$half fall=last to=$before_last
-meas tran pd_dark find v(pd0) at=1.9u
 let period = t_last - t_prev
-set period = "$&period"
-set t_sel = "$&t_sel"
-set pd_dark = "$&pd_dark"
 
-* Every spike kicks pd, so the current is averaged over one firing period that starts at the time it is assigned to.
 * The charge is integrated before resampling because the spikes are shorter than the step.
-* A window edge that lands on a spike leaves a short glitch, so a deviation must last 100 ns to count.
 let charge = integ(i(vsense))
+echo # sel_s $&t_sel > settle.dat
+echo # period_s $&period >> settle.dat
 linearize charge v(pd0)
-let step = time[1] - time[0]
-let width = floor($period / step + 0.5)
-let count = length(time) - width
-let windows = (charge[width, length(time) - 1] - charge[0, count - 1]) / (width * step)
-let final = windows[count - 1]
-let after = time[0, count - 6] gt $t_sel
-let outside = abs(windows - final) gt 0.003 * final
-let lasting = outside[0, count - 6] * outside[5, count - 1]
-let index = vector(count - 5)
-let last_outside = vecmax(lasting * after * index)
-let settle_us = (time[last_outside + 1] - $t_sel) * 1e6
-let pd_final = mean(v(pd0)[count - width, length(time) - 1])
-let pd_drop_mv = ($pd_dark - pd_final) * 1e3
-let i_final_na = final * 1e9
-
-* figures
-echo "settle_us = $&settle_us"
-echo "pd_drop_mv = $&pd_drop_mv"
-echo "i_final_na = $&i_final_na"
+set wr_singlescale
+set appendwrite
+wrdata settle.dat charge v(pd0)
 .endc
 
 .end

@@ -1,6 +1,9 @@
-macula-trim pixel request edge, reset and firing time
+macula-trim pixel firing, request edge, reset and charge per period
 
 .include bench/receiver.spice
+.include bench/row_load.spice
+.include ip/macula_bias.spice
+.include ip/macula_refsel.spice
 
 * receiver that acknowledges about 1 us late
 .subckt receiver_late req_n ack vdd vss
@@ -8,7 +11,8 @@ Rpull vdd req_n 100k
 Cline req_n vss 200f
 Aseen [req_n] [seen] seen_bridge
 Aack seen ack_digital ack_delay
-Aout [ack_digital] [ack] ack_bridge
+Aout [ack_digital] [ack_in] ack_bridge
+Xbuffer ack ack_in vdd vss sg13g2_buf_1
 .model seen_bridge adc_bridge(in_low={0.49*vdd} in_high={0.51*vdd})
 .model ack_delay d_inverter(rise_delay=1u fall_delay=20n)
 .model ack_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
@@ -23,147 +27,179 @@ Iref avdd iref 6n
 Rref avdd iref 100G
 Cref iref 0 100f
 
-* mid code through kit buffers
-Vcode_low code_low 0 0
-Vcode_high code_high 0 {dvdd}
-Rcode0 code_low code0 1k
-Rcode1 code_low code1 1k
-Rcode2 code_low code2 1k
-Rcode3 code_low code3 1k
-Rcode4 code_high code4 1k
-Xbuf0 trim0 code0 dvdd 0 sg13g2_buf_1
-Xbuf1 trim1 code1 dvdd 0 sg13g2_buf_1
-Xbuf2 trim2 code2 dvdd 0 sg13g2_buf_1
-Xbuf3 trim3 code3 dvdd 0 sg13g2_buf_1
-Xbuf4 trim4 code4 dvdd 0 sg13g2_buf_1
+* mid code and steering after done, through kit buffers
+Vlow low_in 0 0
+Vhigh high_in 0 {dvdd}
+Xbuffer_low low low_in dvdd 0 sg13g2_buf_1
+Xbuffer_high high high_in dvdd 0 sg13g2_buf_1
 
+* bias and selector with the row's loads
 Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
-
-* 100 pA with the normal acknowledge
-Xdiode_normal 0 pd_normal dantenna w=10u l=10u
-Ipd_normal pd_normal 0 100p
-Xnormal avdd 0 pd_normal ack_normal req_normal vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
-Xreceiver_normal req_normal ack_normal dvdd 0 receiver
+Xrefsel avdd 0 vbn iref low low low low low low low low low pd_late pd_bright avdd avdd avdd avdd avdd avdd macula_refsel
+Xload avdd 0 vbn_starve vrefr row_load pixels=6
+Xwire_starve vbn_starve 0 cparasitic c=30f
+Xwire_refr vrefr 0 cparasitic c=30f
 
 * 100 pA with the late acknowledge
-Xdiode_late 0 pd_late dantenna w=10u l=10u
+Xdiode_late 0 pd_late dpantenna w=10u l=10u
 Ipd_late pd_late 0 100p
-Xlate avdd 0 pd_late ack_late req_late vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+Xwire_late pd_late 0 cparasitic c=10f
+Xlate avdd 0 pd_late ack_late req_late vbn_starve vrefr low low low low high macula_pixel
 Xreceiver_late req_late ack_late dvdd 0 receiver_late
 
-* 10 nA with the normal acknowledge, dark after its first spike to save run time
-Xdiode_bright 0 pd_bright dantenna w=10u l=10u
-Ipd_bright pd_bright 0 pwl(0 10n 1.5u 10n 1.501u 0)
-Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+* 10 nA with the normal acknowledge
+Xdiode_bright 0 pd_bright dpantenna w=10u l=10u
+Ipd_bright pd_bright 0 10n
+Xwire_bright pd_bright 0 cparasitic c=10f
+Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr low low low low high macula_pixel
 Xreceiver_bright req_bright ack_bright dvdd 0 receiver
 
-* threshold probe
-* vmem of this pixel is forced from the bench through its hierarchical node name. A sweep with
-* ack low finds the firing threshold, and a small-signal run finds the total vmem capacitance.
-Xdiode_probe 0 pd_probe dantenna w=10u l=10u
-Ipd_probe pd_probe 0 100p
-Vack_probe ack_probe_in 0 0
-Xbuf_probe ack_probe ack_probe_in dvdd 0 sg13g2_buf_1
-Xprobe avdd 0 pd_probe ack_probe req_probe vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
-Rpull_probe dvdd req_probe 100k
-.param force = {0.5*vdd}
+* feedback capacitor alone, measured by a charge step
+Vcfb_step cfb_drive 0 pwl(0 0 1u 0 1.001u 1)
+Rcfb_source cfb_drive cfb_top 1k
+Xcfb_alone cfb_top cfb_sense cap_cmim w=3.63u l=3.63u
+Vcfb_sense cfb_sense 0 0
 
-* The sweep crosses a node with a gain of several hundred, which needs more iterations a point than the default.
-.option itl2=500
-Vforce xprobe.vmem 0 dc {force} ac 1
+* Without a starting guess on pd the operating point search fails at ss.
+.nodeset v(pd_late)={vdd-0.3} v(pd_bright)={vdd-0.43}
 
-* The other pixels are held below the threshold while the probe is swept, because a pixel and its
-* receiver have no operating point once it fires. The hold is opened for the transient.
-.param hold = 1
-Vheld held 0 {0.5*vdd}
-Rheld_normal held xnormal.vmem {hold}
-Rheld_late held xlate.vmem {hold}
-Rheld_bright held xbright.vmem {hold}
+* membrane holds
+* Both membranes are held for the operating point. The bright one is let go 10 ns into the run, and
+* the slow one at 5 us from 25 mV under the level at which the bright one first fired.
+.param held_late = {0.5*vdd}
+.param held_bright = {0.5*vdd}
+Vheld_late held_late 0 {held_late}
+Vheld_bright held_bright 0 {held_bright}
+Vrelease release 0 pwl(0 1 10n 1 11n 0)
+Vrelease_late release_late 0 pwl(0 1 5u 1 5.001u 0)
+Shold_late held_late xlate.vmem release_late 0 hold
+Shold_bright held_bright xbright.vmem release 0 hold
+.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
-.param start = {0.6*vdd}
-.ic v(xnormal.vmem)={start} v(xlate.vmem)={start} v(xbright.vmem)={start-0.04}
+* The photodiode model stops the run on a too small timestep at 100 pA unless gear runs at a 1e-3
+* tolerance with 1 pA of current tolerance, which is ample for times in nanoseconds.
+.option method=gear reltol=1e-3 itl4=100 abstol=1e-12
 
 .control
-* firing threshold
-save xprobe.vout dvdd
-dc Vforce 0.3 1.1 0.002
+save dvdd req_bright ack_bright xbright.vmem xbright.kick i(vcfb_sense) req_late ack_late xlate.vmem xlate.vout xlate.kick
+
+* the slow membrane waits just under the threshold of the first spike
+stop when v(xbright.kick) > 0.6
+tran 0.5n 40u 0 20n
+let last = length(time) - 1
+let kick_time = time[last]
 let supply = v(dvdd)[0]
-let half = supply / 2
-meas dc threshold when v(xprobe.vout)=$&half rise=1
-set threshold = "$&threshold"
 set supply = "$&supply"
-let threshold_mv = threshold * 1e3
-echo "vthr_mv = $&threshold_mv"
+let look = kick_time - 20n
+meas tran first_threshold find v(xbright.vmem) at=$&look
+let start = first_threshold - 0.025
+alter vheld_late dc = $&start
+delete all
+resume
 
-* vmem capacitance 100 mV under the threshold
-let level = threshold - 0.1
-alterparam force = $&level
-reset
-save i(vforce)
-ac lin 1 1meg 1meg
-let cmem = imag(i(vforce)) / (2 * pi * 1e6)
-let cmem = abs(cmem)
-set cmem = "$&cmem"
-echo "cmem_ff = $&cmem"
-
-* start just under the threshold
-let start = $threshold - 0.003
-alterparam start = $&start
-alterparam force = 0.5
-alterparam hold = 1e16
-reset
-
-save req_normal req_late ack_normal ack_late xnormal.vmem xnormal.vout xnormal.gate xlate.gate xbright.vmem xbright.vout
-tran 1n 12u 0 10n
-let vthr = $threshold
 let half = $supply / 2
 let level90 = $supply * 0.9
 let level10 = $supply * 0.1
 
+* feedback capacitor
+let charge = integ(i(vcfb_sense))
+meas tran q_before find charge at=0.9u
+meas tran q_after find charge at=1.5u
+let cfb = abs(q_after - q_before)
+
+* steady spikes 2 and 3 at 10 nA
+meas tran kick2 when v(xbright.kick)=$&half rise=2
+meas tran kick3 when v(xbright.kick)=$&half rise=3
+meas tran end3 when v(xbright.kick)=$&half fall=3
+meas tran ack3 when v(ack_bright)=$&half rise=3
+let period_10n = (kick3 - kick2) * 1e6
+echo "period_10n_us = $&period_10n"
+
+* static threshold from the 100 pA ramp, the membrane just before vout leaves avss
+meas tran vout_start when v(xlate.vout)=$&level10 rise=1 from=5u
+let before_vout = vout_start - 2n
+meas tran vthr find v(xlate.vmem) at=$&before_vout
+let vthr_mv = vthr * 1e3
+echo "vthr_mv = $&vthr_mv"
+
+* firing at 10 nA and 100 pA, and the dead time
+let from_ramp = kick3 - 400n
+meas tran cross3 when v(xbright.vmem)=$&vthr rise=1 from=$&from_ramp
+let fire_10n = (kick3 - cross3) * 1e9
+echo "t_fire_10n_ns = $&fire_10n"
+let dead = (end3 - cross3) * 1e9
+echo "t_dead_ns = $&dead"
+meas tran kick_late when v(xlate.kick)=$&half rise=1 from=5u
+let fire_100p = (kick_late - vout_start) * 1e9
+echo "t_fire_100p_ns = $&fire_100p"
+
+* kick swing before the acknowledge, and the membrane's step with it
+meas tran ack_late_rise when v(ack_late)=$&half rise=1 from=5u
+meas tran kick_peak max v(xlate.kick) from=$&kick_late to=$&ack_late_rise
+let kick_swing = kick_peak / $supply
+echo "kick_swing = $&kick_swing"
+meas tran kick_top max v(xbright.kick) from=$&kick3 to=$&ack3
+let low_kick = 0.1 * $supply
+meas tran kick3_start when v(xbright.kick)=$&low_kick rise=3
+let before_kick = kick3_start - 2n
+meas tran vmem_fire find v(xbright.vmem) at=$&before_kick
+let after_kick = kick3 + 3n
+meas tran vmem_kicked find v(xbright.vmem) at=$&after_kick
+let ctotal = cfb * kick_top / (vmem_kicked - vmem_fire)
+let ctotal_ff = ctotal * 1e15
+echo "cmem_ff = $&ctotal_ff"
+
+* charge of the steady period at 10 nA
+let after2 = kick2 + 300n
+meas tran vmem_post find v(xbright.vmem) at=$&after2
+let ramp_mv = (vmem_fire - vmem_post) * 1e3
+echo "ramp_mv = $&ramp_mv"
+let q = ctotal * (vmem_fire - vmem_post) * 1e15
+echo "q_fc = $&q"
+
+* membrane current that does not scale with light, from the two ramp slopes
+let slope_from = kick2 + 600n
+let slope_to = kick3 - 600n
+meas tran v_from find v(xbright.vmem) at=$&slope_from
+meas tran v_to find v(xbright.vmem) at=$&slope_to
+let current_10n = ctotal * (v_to - v_from) / (slope_to - slope_from)
+let slope_from = vout_start - 4u
+let slope_to = vout_start - 1u
+meas tran w_from find v(xlate.vmem) at=$&slope_from
+meas tran w_to find v(xlate.vmem) at=$&slope_to
+let current_100p = ctotal * (w_to - w_from) / (slope_to - slope_from)
+let offset = (current_100p - current_10n / 100) / (1 - 1 / 100) * 1e12
+echo "vmem_offset_pa = $&offset"
+
 * request edge at 100 pA
-meas tran edge_start when v(req_normal)=$&level90 fall=1
-meas tran edge_end when v(req_normal)=$&level10 fall=1
+meas tran edge_start when v(req_late)=$&level90 fall=1
+meas tran edge_end when v(req_late)=$&level10 fall=1
 let req_fall = (edge_end - edge_start) * 1e9
 echo "req_fall_ns = $&req_fall"
 
-* firing time
-meas tran cross_normal when v(xnormal.vmem)=$&vthr rise=1
-meas tran fire_normal when v(xnormal.vout)=$&half rise=1
-meas tran cross_bright when v(xbright.vmem)=$&vthr rise=1
-meas tran fire_bright when v(xbright.vout)=$&half rise=1
-let fire_100p = (fire_normal - cross_normal) * 1e9
-let fire_10n = (fire_bright - cross_bright) * 1e9
-echo "t_fire_100p_ns = $&fire_100p"
-echo "t_fire_10n_ns = $&fire_10n"
-
-* reset from ack to the driver gate falling
-meas tran ack_normal_rise when v(ack_normal)=$&half rise=1
-meas tran release_normal when v(xnormal.gate)=$&half fall=1
-meas tran ack_late_rise when v(ack_late)=$&half rise=1
-meas tran release_late when v(xlate.gate)=$&half fall=1
-let reset_normal = (release_normal - ack_normal_rise) * 1e9
-let reset_late = (release_late - ack_late_rise) * 1e9
-let reset = max(reset_normal, reset_late)
-echo "reset_normal_ns = $&reset_normal"
-echo "reset_late_ns = $&reset_late"
-echo "reset_ns = $&reset"
-
 * request held through the late acknowledge
-meas tran late_fall when v(req_late)=$&half fall=1
+meas tran late_fall when v(req_late)=$&half fall=1 from=5u
 let hold_from = late_fall + 10e-9
 meas tran late_peak max v(req_late) from=$&hold_from to=$&ack_late_rise
 let held = late_peak lt half
 echo "req_held = $&held"
 
-* overshoot and charge per period
-meas tran stop_time when v(xnormal.vout)=$&half fall=1
-meas tran vmem_stop find v(xnormal.vmem) at=$&stop_time
-let settled = release_normal + 200e-9
-meas tran vmem_low find v(xnormal.vmem) at=$&settled
-let dv_stop = (vthr - vmem_stop) * 1e3
-let q = $cmem * (vthr - vmem_low) * 1e15
-echo "dv_stop_mv = $&dv_stop"
-echo "q_fc = $&q"
+* reset from the acknowledge to the membrane's post-reset level, normal and late acknowledge
+let settled_at = end3 + 200n
+meas tran post3 find v(xbright.vmem) at=$&settled_at
+let near3 = post3 + 0.005
+meas tran reached3 when v(xbright.vmem)=$&near3 fall=1 from=$&ack3
+let reset_normal = (reached3 - ack3) * 1e9
+echo "reset_normal_ns = $&reset_normal"
+meas tran end_late when v(xlate.kick)=$&half fall=1 from=5u
+let settled_late = end_late + 200n
+meas tran post_late find v(xlate.vmem) at=$&settled_late
+let near_late = post_late + 0.005
+meas tran reached_late when v(xlate.vmem)=$&near_late fall=1 from=$&ack_late_rise
+let reset_late = (reached_late - ack_late_rise) * 1e9
+echo "reset_late_ns = $&reset_late"
+let reset = max(reset_normal, reset_late)
+echo "reset_ns = $&reset"
 .endc
 
 .end

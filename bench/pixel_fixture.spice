@@ -20,7 +20,7 @@ Xbuf3 trim3 code_low dvdd 0 sg13g2_buf_1
 Xbuf4 trim4 code_high dvdd 0 sg13g2_buf_1
 
 * photodiode
-Xdiode 0 pd dantenna w=10u l=10u
+Xdiode 0 pd dpantenna w=10u l=10u
 Ipd pd 0 1n
 
 * pixel, bias and receiver

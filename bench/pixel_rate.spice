@@ -1,6 +1,9 @@
-macula-trim pixel rate at 1 nA and mid code
+macula-trim pixel rate at 1 nA and 6 nA, mid code
 
 .include bench/receiver.spice
+.include bench/row_load.spice
+.include ip/macula_bias.spice
+.include ip/macula_refsel.spice
 
 * supplies
 Vavdd avdd 0 {vdd}
@@ -11,40 +14,68 @@ Iref avdd iref 6n
 Rref avdd iref 100G
 Cref iref 0 100f
 
-* mid code through kit buffers
-Vcode_low code_low 0 0
-Vcode_high code_high 0 {dvdd}
-Rcode0 code_low code0 1k
-Rcode1 code_low code1 1k
-Rcode2 code_low code2 1k
-Rcode3 code_low code3 1k
-Rcode4 code_high code4 1k
-Xbuf0 trim0 code0 dvdd 0 sg13g2_buf_1
-Xbuf1 trim1 code1 dvdd 0 sg13g2_buf_1
-Xbuf2 trim2 code2 dvdd 0 sg13g2_buf_1
-Xbuf3 trim3 code3 dvdd 0 sg13g2_buf_1
-Xbuf4 trim4 code4 dvdd 0 sg13g2_buf_1
+* mid code and steering after done, through kit buffers
+Vlow low_in 0 0
+Vhigh high_in 0 {dvdd}
+Xbuffer_low low low_in dvdd 0 sg13g2_buf_1
+Xbuffer_high high high_in dvdd 0 sg13g2_buf_1
 
-* photodiode at 1 nA
-Xdiode 0 pd dantenna w=10u l=10u
-Ipd pd 0 1n
-
-* pixel, bias and receiver
+* bias and selector with the loads of seven further pixels
 Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
-Xpixel avdd 0 pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4 macula_pixel
+Xrefsel avdd 0 vbn iref low low low low low low low low low pd avdd avdd avdd avdd avdd avdd avdd macula_refsel
+Xload avdd 0 vbn_starve vrefr row_load pixels=7
+Xwire_starve vbn_starve 0 cparasitic c=30f
+Xwire_refr vrefr 0 cparasitic c=30f
+
+* photodiode
+Xdiode 0 pd dpantenna w=10u l=10u
+Ipd pd 0 1n
+Xwire_pd pd 0 cparasitic c=10f
+
+* pixel and receiver
+Xpixel avdd 0 pd ack req_n vbn_starve vrefr low low low low high macula_pixel
 Xreceiver req_n ack dvdd 0 receiver
 
-.ic v(xpixel.vmem)=0.6
+* Without a starting guess on pd the operating point search fails at ss.
+.nodeset v(pd)={vdd-0.38}
+
+* The membrane is held for the operating point and let go 10 ns into the run.
+.param held = {0.5*vdd}
+Vheld held 0 {held}
+Vrelease release 0 pwl(0 1 10n 1 11n 0)
+Shold held xpixel.vmem release 0 hold
+.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
+
+* The photodiode model stops gear on a too small timestep as a pixel fires, and trap at a
+* current tolerance under 1 pA.
+.option method=trap itl4=100 abstol=1e-12
 
 .control
 save req_n dvdd
-tran 20n 150u 0 20n
-let half = v(dvdd)[0] / 2
 
+* 1 nA, spikes 2 to 4
+tran 20n 110u 0 20n
+let half = v(dvdd)[0] / 2
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=4
-let rate = 2 / (last - first) / 1e3
+let rate_1n = 2 / (last - first)
+let rate = rate_1n / 1e3
 echo "rate_khz = $&rate"
+set rate_1n = "$&rate_1n"
+
+* 6 nA, the same sample, spikes 2 to 5
+alter ipd dc = 6n
+tran 5n 22u 0 5n
+let half = v(dvdd)[0] / 2
+meas tran first when v(req_n)=$&half fall=2
+meas tran last when v(req_n)=$&half fall=5
+let rate_6n = 3 / (last - first)
+let period_6n = 1e6 / rate_6n
+let rate_6n_khz = rate_6n / 1e3
+let ratio = rate_6n / $rate_1n
+echo "rate_6n_khz = $&rate_6n_khz"
+echo "period_6n_us = $&period_6n"
+echo "ratio_6n_1n = $&ratio"
 .endc
 
 .end

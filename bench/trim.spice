@@ -21,7 +21,7 @@ Xbuf3 trim3 code3 dvdd 0 sg13g2_buf_1
 Xbuf4 trim4 code4 dvdd 0 sg13g2_buf_1
 
 * photodiode at the 6 nA of the reference
-Xdiode 0 pd dantenna w=10u l=10u
+Xdiode 0 pd dpantenna w=10u l=10u
 Ipd pd 0 6n
 
 * pixel and bias, with the request line on its pull-up

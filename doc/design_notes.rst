@@ -69,6 +69,53 @@ Timestep too small as a pixel fires
    at ss. The threshold sweep of pixel_edge needs 500 iterations
    for its DC points. The benches keep the kit's model unchanged.
 
+Charge of a period set by the overshoot
+   The reset ends when the boosted first stage lets vout fall, but its
+   output current grows only exponentially as vmem passes the threshold at
+   about 10 mV/ns, so vmem runs on by 140 to 170 mV before the reset
+   stops. The charge of a period is about 50 fC instead of the 24 fC kick.
+   Three attempts are recorded: a boost of ten copies of a w=0.3 l=2 stage
+   (100 mV), fifty copies (100 mV, with a heavier membrane), twenty copies of
+   a w=0.15 l=0.5 stage (97 mV). Because the overshoot is set by the ratio of
+   the reset current to the boost current and by nUT, the charge tracks over
+   the corners (period at 10 nA 4.99, 5.03 and 4.84 us at tt, ss and ff in
+   a one-pixel scratch run), and the mirror's gain was raised to 2.1 to
+   match it.
+
+Reset stack leakage and kick into vrefr
+   With the reset source's drain on vmem, its 40 um of NMOS drain leaked
+   about 80 pA out of vmem at ff and 70 C. The source now sits under a 3 um
+   switch that vout closes. With the acknowledge switch under the source,
+   the source terminal of its forty units dropped 0.34 V when ack rose and
+   pulled vrefr down by 45 mV, which cut the reset current to a third. The
+   acknowledge switch now sits above the source, whose own source stays on
+   avss, and the source is ten units of a 160 nA vrefr unit, so its drain
+   capacitance is a quarter of what it was.
+
+Operating point with several pixels
+   With the new pixels most decks of two or more pixels found no operating
+   point, and the transient fallback failed too. A shunt of 1 TOhm on every
+   node and 500 iterations for the operating point (rshunt=1e12,
+   itl1=500) make every deck converge. The shunt draws about 1 pA from pd
+   and vmem, which is 1% of the 100 pA input. Free-running membranes are
+   held by a bench switch for the operating point and let go 10 ns into the
+   run, so the operating point never has to solve a firing pixel.
+
+Level-shifted mirror input abandoned
+   A source follower from pd to the mirror's gate line kept the input diode
+   at 6.7 UT at 100 pA at ff and 70 C, but it needed a 1 pF compensation
+   capacitor, pd then settled in 104 us at ss and 0 C, and decks with more
+   than two pixels found no operating point even with the shunt. The input
+   is a plain diode of 21 units again, at about 2.4 UT at 100 pA at ff and
+   70 C (input drain voltage and mirror gain are listed as open).
+
+Regeneration latch and the operating point
+   A full-strength pull-down on the starved node gated by vout made the
+   pixel bistable under the threshold, and the operating point of the row
+   alternated with the receiver without end. The regeneration is now limited
+   to five bias units, so no latched state exists while vmem sits under the
+   threshold.
+
 Reference and selector
 ----------------------
 

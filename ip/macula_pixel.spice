@@ -1,125 +1,117 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
-* mirror input, 37 units
-XMin1 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ 1 um2 unit, weak inversion down to 50 pA
-XMin2 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin3 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin4 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin5 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin6 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin7 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin8 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin9 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin10 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin11 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin12 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin13 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin14 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin15 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin16 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin17 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin18 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin19 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin20 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin21 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin22 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin23 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin24 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin25 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin26 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin27 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin28 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin29 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin30 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin31 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin32 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin33 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin34 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin35 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin36 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMin37 pd pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XCpd pd avss cparasitic c=5f
+* mirror input, 25 units
+* 25 input units against 44 at mid code give a gain of 1.76, which the 43 fC charge of a period
+* needs for 24 us at 1 nA, and the larger current a unit raises the diode's drain voltage at 100 pA.
+XMin1 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u $ 6 um2 unit, narrow and long to stay under 1 pA at zero gate voltage at ff and 70 C
+XMin2 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin3 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin4 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin5 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin6 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin7 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin8 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin9 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin10 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin11 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin12 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin13 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin14 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin15 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin16 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin17 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin18 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin19 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin20 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin21 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin22 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin23 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin24 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMin25 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 
 * base output, 28 units
-XMbase1 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ same unit as the input, 28 always on
-XMbase2 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase3 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase4 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase5 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase6 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase7 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase8 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase9 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase10 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase11 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase12 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase13 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase14 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase15 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase16 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase17 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase18 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase19 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase20 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase21 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase22 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase23 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase24 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase25 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase26 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase27 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMbase28 vmem pd avdd avdd sg13_lv_pmos w=0.2u l=5u
+XMbase1 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase2 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase3 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase4 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase5 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase6 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase7 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase8 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase9 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase10 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase11 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase12 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase13 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase14 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase15 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase16 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase17 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase18 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase19 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase20 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase21 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase22 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase23 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase24 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase25 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase26 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase27 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMbase28 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+
+* dump node near the ramp
+XMdump_load avss avss dump avdd sg13_lv_pmos w=0.15u l=10u
 
 * trim branch 0, 1 unit
-XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.2u l=5u $ same unit, binary branches of 1 to 16
-XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.3u l=0.13u $ switches pass nanoamps, minimum size
-XMdump0 avss trim0_avdd branch0 avdd sg13_lv_pmos w=0.3u l=0.13u
+XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.15u l=0.13u $ minimum width for the least drain leakage on vmem
+XMdump0 dump trim0_avdd branch0 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 1, 2 units
-XMtrim1_1 branch1 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim1_2 branch1 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMjoin1 vmem trim1_inv branch1 avdd sg13_lv_pmos w=0.3u l=0.13u
-XMdump1 avss trim1_avdd branch1 avdd sg13_lv_pmos w=0.3u l=0.13u
+XMtrim1_1 branch1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim1_2 branch1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin1 vmem trim1_inv branch1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump1 dump trim1_avdd branch1 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 2, 4 units
-XMtrim2_1 branch2 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim2_2 branch2 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim2_3 branch2 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim2_4 branch2 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMjoin2 vmem trim2_inv branch2 avdd sg13_lv_pmos w=0.3u l=0.13u
-XMdump2 avss trim2_avdd branch2 avdd sg13_lv_pmos w=0.3u l=0.13u
+XMtrim2_1 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim2_2 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim2_3 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim2_4 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin2 vmem trim2_inv branch2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump2 dump trim2_avdd branch2 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 3, 8 units
-XMtrim3_1 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_2 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_3 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_4 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_5 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_6 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_7 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim3_8 branch3 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMjoin3 vmem trim3_inv branch3 avdd sg13_lv_pmos w=0.3u l=0.13u
-XMdump3 avss trim3_avdd branch3 avdd sg13_lv_pmos w=0.3u l=0.13u
+XMtrim3_1 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_2 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_3 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_4 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_5 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_6 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_7 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim3_8 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3 vmem trim3_inv branch3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3 dump trim3_avdd branch3 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 4, 16 units
-XMtrim4_1 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_2 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_3 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_4 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_5 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_6 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_7 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_8 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_9 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_10 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_11 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_12 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_13 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_14 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_15 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMtrim4_16 branch4 pd avdd avdd sg13_lv_pmos w=0.2u l=5u
-XMjoin4 vmem trim4_inv branch4 avdd sg13_lv_pmos w=0.3u l=0.13u
-XMdump4 avss trim4_avdd branch4 avdd sg13_lv_pmos w=0.3u l=0.13u
+XMtrim4_1 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_2 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_3 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_4 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_5 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_6 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_7 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_8 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_9 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_10 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_11 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_12 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_13 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_14 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_15 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMtrim4_16 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4 vmem trim4_inv branch4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4 dump trim4_avdd branch4 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim level shift to avdd
 XMtrim_invn0 trim0_inv trim0 avss avss sg13_lv_nmos w=0.15u l=0.13u $ static level, minimum size
@@ -145,41 +137,62 @@ XMtrim_bufp4 trim4_avdd trim4_inv avdd avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * membrane
 XCmem vmem avss cap_cmim w=8.1u l=8.1u $ 100 fF
-XCfb vout vmem cap_cmim w=3.63u l=3.63u $ 20 fF, 0.2 V kick, trimmed for 24 us at mid code
-XCvmem vmem avss cparasitic c=2f
+XCfb kick vmem cap_cmim w=3.63u l=3.63u $ 20 fF, driven rail to rail so each kick is Cfb avdd
 
-* starved first inverter
-XMup starved vmem avdd avdd sg13_lv_pmos w=0.3u l=4u $ long and narrow, 20 nA at about 0.8 V leaves the mirror 0.4 V of headroom
-XMdown starved vmem foot avss sg13_lv_nmos w=0.3u l=0.13u $ small drain on the starved node
-XMstarve foot vbn_starve avss avss sg13_lv_nmos w=1u l=2u $ bias diode geometry, 20 nA
-XCstarved starved avss cparasitic c=1f
-
-* reset assist
-* While ack is high a second pull-up joins XMup, so the starved node climbs within a few ns of
-* vmem passing a threshold about 70 mV above the firing one and the reset stops close to it.
-XMassist assist vmem avdd avdd sg13_lv_pmos w=0.3u l=0.4u $ ten times the strength of XMup on a tenth of its area
-XMassist_en starved ack_n assist avdd sg13_lv_pmos w=1u l=0.13u $ plain switch
+* acknowledge at avdd
 XMack_invp ack_n ack avdd avdd sg13_lv_pmos w=0.15u l=1u $ long to cut the leak when dvdd sits under avdd
-XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u $ drives one switch gate
+XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u $ drives three small gates
 
-* second inverter
-* During the ramp its pull-down is a source of a few nA, so vout leaves avss while the starved node
-* is still about 0.4 V under avdd. The ack branch makes it strong again for the end of the reset.
-XMp2 vout starved avdd avdd sg13_lv_pmos w=1u l=0.13u $ wide and short for gain just under avdd
-XMn2_limit vout vbn_starve avss avss sg13_lv_nmos w=0.3u l=4u $ about 3 nA sets the trip point high
-XMn2 vout starved reset_pull avss sg13_lv_nmos w=0.3u l=0.13u $ ends the request within 2 ns once ack is high
-XMn2_ack reset_pull ack avss avss sg13_lv_nmos w=0.3u l=0.13u
+* first stage, sets the threshold
+XMup1 starved vmem avdd avdd sg13_lv_pmos w=0.15u l=1u $ 20 nA at avdd less 0.3 to 0.5 V keeps the ramp 0.26 V under avdd at ff
+XMdown1 starved vmem foot1 avss sg13_lv_nmos w=0.3u l=0.13u $ small drain on the starved node
+XMstarve1 foot1 vbn_starve avss avss sg13_lv_nmos w=1u l=2u $ bias unit, 20 nA
 
-* request driver
-XMp3 drive vout avdd avdd sg13_lv_pmos w=0.6u l=0.13u $ first taper stage
-XMn3 drive vout avss avss sg13_lv_nmos w=0.3u l=0.13u $ half the pmos, the rising vout edge is the one that counts
-XMp4 gate drive avdd avdd sg13_lv_pmos w=2u l=0.13u $ drives the open-drain gate in under 1 ns
-XMn4 gate drive avss avss sg13_lv_nmos w=1u l=0.13u $ releases the request within a nanosecond
+* first stage boost
+* While ack is high twenty copies of both halves join the stage, so it answers twenty times
+* faster at the same threshold and the reset stops where the ramp fired.
+XMup1_boost starved_boost vmem avdd avdd sg13_lv_pmos w=0.15u l=1u m=20 $ copies of XMup1
+XMup1_switch starved ack_n starved_boost avdd sg13_lv_pmos w=0.5u l=0.13u $ plain switch
+XMdown1_switch starved ack foot1_boost avss sg13_lv_nmos w=0.5u l=0.13u $ plain switch
+XMstarve1_boost foot1_boost vbn_starve avss avss sg13_lv_nmos w=1u l=2u m=20 $ copies of XMstarve1
+
+* second stage
+* Its pull-up is strong, so vout leaves avss while the starved node is still near avdd. During the
+* reset a plain pull-down takes over and vout falls as soon as the starved node passes mid-rail.
+XMup2 vout starved avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ trips a few hundred mV under avdd against 20 nA
+XMdown2 vout starved foot2 avss sg13_lv_nmos w=0.3u l=0.13u $ small gate on the starved node
+XMstarve2 foot2 vbn_starve avss avss sg13_lv_nmos w=1u l=2u $ bias unit, 20 nA
+XMdown2_reset vout starved foot2_reset avss sg13_lv_nmos w=0.5u l=0.13u $ plain pull-down while ack is high
+XMdown2_switch foot2_reset ack avss avss sg13_lv_nmos w=1u l=0.13u $ plain switch
+
+* regeneration
+* Once vout rises, a pull-down limited to five bias units finishes the fall of the starved node.
+* The limit keeps the stage from latching while the membrane sits under the threshold.
+XMregen starved vout regen avss sg13_lv_nmos w=0.5u l=0.13u $ plain switch
+XMregen_switch regen ack_n regen_limit avss sg13_lv_nmos w=0.5u l=0.13u $ off while ack is high
+XMregen_limit regen_limit vbn_starve avss avss sg13_lv_nmos w=1u l=2u m=5 $ 100 nA
+XMkeep starved vout keep avdd sg13_lv_pmos w=0.5u l=0.13u $ holds the starved node high once the reset ends
+XMkeep_switch keep ack_n avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ on only while ack is high
+
+* kick driver
+XMp3 vout_b vout avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ small load on vout
+XMn3 vout_b vout avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMp4 kick vout_b avdd avdd sg13_lv_pmos w=1u l=0.13u $ 20 fF rail to rail in about 1 ns
+XMn4 kick vout_b avss avss sg13_lv_nmos w=0.5u l=0.13u
+
+* request driver, after the kick
+XMp5 drive kick avdd avdd sg13_lv_pmos w=0.6u l=0.13u $ first taper stage
+XMn5 drive kick avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMp6 gate drive avdd avdd sg13_lv_pmos w=2u l=0.13u $ drives the open-drain gate in under 1 ns
+XMn6 gate drive avss avss sg13_lv_nmos w=1u l=0.13u $ releases the request within a nanosecond
 XMreq req_n gate avss avss sg13_lv_nmos w=2u l=0.13u $ well over 40 uA plus the pull-up at ss, 1.08 V, 0 C
-XCreq req_n avss cparasitic c=2f
 
-* reset stack
-XMreset_ack vmem ack reset1 avss sg13_lv_nmos w=0.3u l=0.13u $ least gate area on vmem, its gate leak at 70 C rivals a 100 pA input
-XMreset_out reset1 vout reset2 avss sg13_lv_nmos w=1u l=0.13u $ wide so the drop stays on the current source
-XMreset_src reset2 vrefr avss avss sg13_lv_nmos w=1u l=2u m=25 $ 25 bias diode units, about 1.3 uA empties vmem from avdd within 50 ns
+* reset
+* The source sits under two switches with its own source on avss, so the acknowledge does not
+* kick vrefr, and only the top switch's 3 um of drain touches vmem. Between spikes the node under
+* the top switch is held at avdd, so closing it adds charge to vmem instead of taking it.
+XMreset_top vmem vout reset_drain avss sg13_lv_nmos w=3u l=0.13u $ wide, its gate rises only 0.25 V over vmem at ss
+XMreset_lift reset_drain vout avdd avdd sg13_lv_pmos w=0.15u l=0.5u $ keeps the switch node up between spikes
+XMreset_ack reset_drain ack reset_mid avss sg13_lv_nmos w=2u l=0.13u $ plain switch
+XMreset_src reset_mid vrefr avss avss sg13_lv_nmos w=1u l=2u m=10 $ 10 bias units, about 1.6 uA
 .ends macula_pixel

@@ -7,8 +7,11 @@ XMen2p ref_en_on ref_en_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMen2n ref_en_on ref_en_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * cascoded 1:1 copy of iref
-XMtail tail vbn avss avss sg13_lv_nmos w=1u l=4u ng=1 $ the bias stack's bottom device exactly
-XMcasc mirror_out vcn tail avss sg13_lv_nmos w=1u l=1u ng=1 $ the bias stack's cascode exactly
+* Both gates sit on vcn, the iref node, so the pair repeats the bias stack's self-cascode and its
+* lower drain matches the reference's. The output needs about 0.2 V at ss, under the 0.27 V that
+* pd reaches at 6 nA there. vbn is not used.
+XMtail tail vcn avss avss sg13_lv_nmos w=0.15u l=40u ng=1 $ the bias stack's lower device exactly
+XMcasc mirror_out vcn tail avss sg13_lv_nmos w=10u l=1u ng=1 $ the bias stack's upper device exactly
 
 * output enable
 * After done the shared line is pulled up to avdd, so every steering switch sees a negative gate voltage.
@@ -52,13 +55,13 @@ XMs7bp sel7_on sel7_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMs7bn sel7_on sel7_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * steering switches
-XMsw0 pd0 sel0_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1 $ narrow drain for low junction leakage into pd, still 0.5 v of cascode headroom at ss
-XMsw1 pd1 sel1_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XMsw2 pd2 sel2_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XMsw3 pd3 sel3_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XMsw4 pd4 sel4_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XMsw5 pd5 sel5_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XMsw6 pd6 sel6_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XMsw7 pd7 sel7_on share avss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMsw0 pd0 sel0_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ minimum width, the drain leakage into an unselected pd grows with width
+XMsw1 pd1 sel1_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMsw2 pd2 sel2_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMsw3 pd3 sel3_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMsw4 pd4 sel4_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMsw5 pd5 sel5_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMsw6 pd6 sel6_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMsw7 pd7 sel7_on share avss sg13_lv_nmos w=0.15u l=0.3u ng=1
 
 .ends macula_refsel

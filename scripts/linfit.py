@@ -1,17 +1,53 @@
 #!/usr/bin/env python3
 """Largest distance of the pixel rate from a straight line through rate against current."""
+import math
 import os
 import sys
 
 from columns import read_rows
 
+HEADER = "currents"
+
+
+def read_expected(path):
+    # the deck writes its list of currents first, so a current whose run left no line is caught
+    expected = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if fields[:2] != ["#", HEADER]:
+                continue
+            if expected is not None:
+                raise ValueError(f"{path}:{number}: second '# {HEADER}' line")
+            try:
+                expected = [float(field) for field in fields[2:]]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if not expected or not all(math.isfinite(value) and value > 0 for value in expected):
+                raise ValueError(f"{path}:{number}: currents must be positive numbers")
+    if expected is None:
+        raise ValueError(f"{path}: no '# {HEADER}' line")
+    return expected
+
+
+def same_current(first, second):
+    return abs(first - second) <= 1e-6 * max(abs(first), abs(second))
+
 
 def read_points(path):
+    expected = read_expected(path)
     points = []
     for number, (current, rate) in read_rows(path, 2):
         if not (current > 0 and rate > 0):
             raise ValueError(f"{path}:{number}: current and rate must be positive")
+        if not any(same_current(current, listed) for listed in expected):
+            raise ValueError(f"{path}:{number}: current {current:g} is not in the '# {HEADER}' line")
+        if any(same_current(current, seen) for seen, _ in points):
+            raise ValueError(f"{path}:{number}: current {current:g} given twice")
         points.append((current, rate))
+    missing = [listed for listed in expected if not any(same_current(listed, seen) for seen, _ in points)]
+    if missing:
+        raise ValueError(f"{path}: no rate for " + " ".join(f"{current:g}" for current in missing))
     if len(points) < 3:
         raise ValueError(f"{path}: {len(points)} points, a fit needs at least 3")
     return points

@@ -47,11 +47,27 @@ class LinFit(unittest.TestCase):
         self.assertEqual(result.returncode, 0)
         self.assertEqual(result.stdout.strip(), "lin_error_pct = 1.6024")
 
+    def test_larger_outlier_wins_in_either_order(self):
+        # independent weighted least-squares fits of the same points
+        for name, expected in (("lin_high_first.dat", 6.9239), ("lin_low_first.dat", 6.6205)):
+            points = linfit.read_points(os.path.join(CASES, name))
+            self.assertAlmostEqual(linfit.lin_error_pct(points), expected, places=3, msg=name)
+            self.assertAlmostEqual(linfit.lin_error_pct(points[::-1]), expected, places=3, msg=name)
+
     def test_bad_inputs_fail(self):
-        for name in ("lin_garbled.dat", "lin_two_points.dat", "lin_not_finite.dat", "no_such_file.dat"):
+        for name, says in (("lin_garbled.dat", "not a number"),
+                           ("lin_garbled_header.dat", "not a number"),
+                           ("lin_missing_current.dat", "no rate for 1e-09"),
+                           ("lin_unlisted_current.dat", "not in the"),
+                           ("lin_repeated_current.dat", "given twice"),
+                           ("lin_no_header.dat", "no '# currents' line"),
+                           ("lin_two_points.dat", "at least 3"),
+                           ("lin_not_finite.dat", "not finite"),
+                           ("no_such_file.dat", "No such file")):
             result = run_script(os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertNotIn("lin_error_pct", result.stdout, name)
+            self.assertIn(says, result.stderr, name)
 
     def test_empty_file_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".dat") as empty:
