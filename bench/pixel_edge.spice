@@ -43,14 +43,14 @@ Xwire_refr vrefr 0 cparasitic c=30f
 * 100 pA with the late acknowledge
 Xdiode_late 0 pd_late dpantenna w=10u l=10u
 Ipd_late pd_late 0 100p
-Xwire_late pd_late 0 cparasitic c=10f
+Xwire_late pd_late 0 cparasitic c=200f
 Xlate avdd 0 pd_late ack_late req_late vbn_starve vrefr low low low low high macula_pixel
 Xreceiver_late req_late ack_late dvdd 0 receiver_late
 
 * 10 nA with the normal acknowledge
 Xdiode_bright 0 pd_bright dpantenna w=10u l=10u
 Ipd_bright pd_bright 0 10n
-Xwire_bright pd_bright 0 cparasitic c=10f
+Xwire_bright pd_bright 0 cparasitic c=200f
 Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr low low low low high macula_pixel
 Xreceiver_bright req_bright ack_bright dvdd 0 receiver
 

@@ -46,9 +46,9 @@ Vrelease release 0 pwl(0 1 10n 1 11n 0)
 Shold held xpixel.vmem release 0 hold
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
-* The photodiode model stops gear on a too small timestep as a pixel fires, and trap at a
-* current tolerance under 1 pA.
-.option method=trap itl4=100 abstol=1e-12
+* The photodiode model stops the run on a too small timestep unless gear runs at a 1e-3 tolerance
+* with 1 pA of current tolerance.
+.option method=gear reltol=1e-3 itl4=100 abstol=1e-12
 
 .control
 save req_n dvdd

@@ -156,7 +156,7 @@ Xb_trim7_3 trim7_3 t7_3_l dvdd 0 sg13g2_buf_1
 Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 
 * Without a starting guess on pd the operating point search fails at ss.
-.nodeset v(pd1)={vdd-0.38} v(pd2)={vdd-0.38} v(pd3)={vdd-0.38} v(pd4)={vdd-0.38} v(pd5)={vdd-0.38} v(pd6)={vdd-0.38} v(pd7)={vdd-0.38}
+.nodeset v(pd0)={vdd-0.25} v(pd1)={vdd-0.38} v(pd2)={vdd-0.38} v(pd3)={vdd-0.38} v(pd4)={vdd-0.38} v(pd5)={vdd-0.38} v(pd6)={vdd-0.38} v(pd7)={vdd-0.38}
 
 * The request loop has no dc point, so every membrane is set, and the lit pixels start out of step.
 .ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.55 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40

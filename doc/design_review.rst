@@ -116,3 +116,139 @@ is listed in ``signoff/pending`` and does not exist yet.
        acknowledge and reports the worse, and the vrefr current is sized
        for the late case.
      - pixel_edge (reset_time, request_hold)
+   * - R12
+     - The charge of a period was set by charge sharing into the reset
+       stack, an acknowledge-dependent hysteresis and the loop delay (17 to
+       19 fC of overshoot in 26 to 32 fC).
+     - high
+     - The reset source keeps its own source on avss under two switches,
+       the node under the top switch rests at avdd, and the first stage is
+       boosted during the reset by copies of both halves. The overshoot
+       remains (140 to 150 mV, about 14 fC) but tracks, and the charge is
+       36.0 to 39.1 fC over the corners.
+     - pixel_edge (q_fc, cmem_ff, ramp_mv); charge_overshoot in pending
+   * - R13
+     - The acknowledge cut the kick short at ff, and reset_ns was timed to
+       a node that the acknowledge drives directly.
+     - high
+     - The feedback capacitor is driven by a two-inverter kick driver and
+       the request driver is fed from the kick node. reset_ns runs from ack
+       to the membrane within 5 mV of its post-reset level.
+     - pixel_edge (kick_swing 1.00 at ff, reset_ns)
+   * - R14
+     - The mirror's input diode left saturation at ff, and the dantenna's
+       dark current was 246 pA at 70 C.
+     - high
+     - The photodiode is the kit's dpantenna, whose model gives 1.5 to 3.4
+       pA over the corners. The input diode is still at 2.2 UT at 100 pA at
+       ff and 70 C (listed as input_headroom).
+     - mirror, pixel_rate; input_headroom in pending
+   * - R15
+     - Firing took 430 to 770 ns and depended on the input.
+     - high
+     - A current-limited regeneration from vout finishes the fall of the
+       starved node. t_fire from vout leaving avss to the kick is 35 to
+       103 ns, but the membrane passes the 100 pA threshold by about 21 mV
+       at 10 nA.
+     - pixel_edge (t_fire_100p_ns, t_fire_10n_ns, t_dead_ns); firing_time
+       in pending
+   * - R16
+     - The trim range ran out at ff (code 1.5 of 31 for a nominal pixel).
+     - high
+     - The charge tracks over the corners and the target count is 169,
+       four 6 nA periods of a settled nominal pixel at code 16 at tt. The
+       whole bench prints code_needed.
+     - whole (code_needed); pd_settling in pending
+   * - R17
+     - A lone pixel on the bias ran 8 to 12% slow against the row.
+     - high
+     - pixel_rate and pixel_edge load vbn_starve and vrefr with the
+       further pixels' bias units (bench/row_load.spice), the selector and
+       the wire loads. The agreement with the whole bench is missed because
+       pd0 has not settled after 50 us.
+     - pixel_rate, whole; row_agreement in pending
+   * - R18
+     - The reset stack leaked 155 pA out of vmem at ff and 70 C.
+     - medium
+     - Only the top switch's 3 um of drain touches vmem. A request waiting
+       for its acknowledge at ff lost 1.85 nA through a 0.13 um acknowledge
+       switch (P2), which is now 0.5 um long.
+     - pixel_edge; vmem_leakage in pending
+   * - R19
+     - The untrimmed pixel spread was 4.0%, mostly thresholds.
+     - medium
+     - The thresholds no longer set the charge. The 32-sample record is not
+       built yet.
+     - pixel_rate samples; untrimmed_spread_record in pending
+   * - R20
+     - Benches overstated or missed: the trim steps from operating
+       points, a threshold from a transient fallback, an ideal ack bridge,
+       linfit without a current check, a worst-of test in one order, idle
+       and pd_settle.
+     - medium
+     - trim_rate checks the rate at codes 0, 15, 16, 17 and 31 by
+       transient; the receiver drives ack through a kit buffer; linfit
+       checks the deck's current list and its worst-of test has both
+       orders; pd_settle's average is a tested script; pixel_edge takes
+       the threshold from the 100 pA ramp instead of an operating point.
+     - trim_rate, pixel_edge, unit tests, pd_settle
+   * - R21
+     - Logic: watchdog length, testbench blind spots, no clock gate.
+     - medium
+     - Not built in this revision.
+     - logic, clock_gate, fault_logic in pending
+
+The revised pixel (doc/pixel_plan.rst) was reviewed by one reviewer with no
+part in it, who read the specification, the plan and the netlists and ran
+schematic decks of their own at the corners and crossings. The plan was
+written while the mirror still had a level-shifted input, so P4 records the
+difference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ff and 70 C the plain input diode sits at 65 mV at 100 pA, the
+       mirror puts 62 pA into vmem at zero input, and the vmem current at
+       100 pA is 12.6% above the line through 1 nA and 10 nA.
+     - high
+     - Not fixed. The level-shifted input that met the headroom could not
+       be simulated in decks of several pixels.
+     - mirror, pixel_lin; input_headroom in pending
+   * - P2
+     - While a request waits for its acknowledge at ff and 70 C, vmem
+       drains through the off 0.13 um acknowledge switch into the reset
+       source and the request falls by itself after 25 us.
+     - medium
+     - The acknowledge switch is 0.5 um long.
+     - pixel_edge (req_held after a 1 us late acknowledge); a 25 us hold
+       case is not built
+   * - P3
+     - pd settles slowly when the reference is switched on (98% after
+       about 60 us at tt), so the first count after a 50 us reset is low.
+     - high
+     - Not fixed; the settling feeds SETTLE and the reset rule of the
+       row model.
+     - whole (first_count, code_needed); pd_settling in pending
+   * - P4
+     - The plan and the netlist disagree on the input stage and the gain.
+     - low
+     - The plan was written before the level shift was dropped; the
+       netlist and the design notes are current.
+     - design notes
+   * - P5
+     - t_fire is 93 to 103 ns at tt and ss at 1 nA, over the 80 ns aim.
+     - medium
+     - Not fixed.
+     - pixel_edge; firing_time in pending
+   * - P6
+     - At ss a latched state exists up to 90 mV under the threshold.
+     - low
+     - Not fixed; one handshake clears it.
+     - latch_below_threshold in pending

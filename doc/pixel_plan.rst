@@ -10,15 +10,15 @@ Mirror
 ------
 
 Every mirror device is the same unit, sg13_lv_pmos w=0.15 um, l=40 um. The input
-has 21 units and the output a base of 28 units plus binary branches of 1 to 16
-units, so the mid-code gain is 44/21 = 2.1. The gain follows the measured charge
-of a period, about 50 fC, so that a nominal pixel at code 16 fires every 24 us at
-1 nA. The input's gate line (mirror_gate) is taken from pd through a PMOS source
-follower in its own well with a diode-connected pull-up, so the input units keep
-several UT of drain voltage at 100 pA at ff and 70 C, where a plain diode of this
-unit sits at 1.6 UT. A 1 pF cap_cmim from pd to the gate line compensates that
-local loop. Each branch is steered between vmem and a dump node loaded by a long
-PMOS, and its switch gates are driven by inverters on avdd.
+is a plain diode of 25 units and the output a base of 28 units plus binary
+branches of 1 to 16 units, so the mid-code gain is 44/25 = 1.76. The gain
+follows the measured charge of a period, about 38 fC, so that a nominal pixel at
+code 16 fires every 24 us at 1 nA. Each branch is steered between vmem and a dump
+node loaded by a long PMOS, and its switch gates are driven by inverters on
+avdd. A level-shifted input (a PMOS source follower from pd to the gate line
+with a 1 pF compensation capacitor) held the input diode at 6.7 UT at 100 pA at
+ff and 70 C, but it was dropped because decks of several pixels found no
+operating point with it and pd settled in 104 us at ss.
 
 Firing
 ------
@@ -41,7 +41,7 @@ While ack is high, twenty copies of both halves of the first stage join it
 through switches, so the stage answers twenty times faster at the same
 threshold, and the second stage gets a plain pull-down, so vout falls as soon as
 the starved node passes mid-rail. A keeper then holds the starved node high
-until ack falls. The reset current (ten vrefr units, about 1.6 uA) flows through
+until ack falls. The reset current (ten vrefr units, about 1.6 uA, with vrefr set for 160 nA a unit) flows through
 a switch closed by vout and a switch closed by ack. The current source keeps its
 source on avss, so the acknowledge does not kick vrefr, and only the top
 switch's 3 um of drain touches vmem. Between spikes the node under the top

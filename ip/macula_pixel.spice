@@ -193,6 +193,6 @@ XMreq req_n gate avss avss sg13_lv_nmos w=2u l=0.13u $ well over 40 uA plus the 
 * the top switch is held at avdd, so closing it adds charge to vmem instead of taking it.
 XMreset_top vmem vout reset_drain avss sg13_lv_nmos w=3u l=0.13u $ wide, its gate rises only 0.25 V over vmem at ss
 XMreset_lift reset_drain vout avdd avdd sg13_lv_pmos w=0.15u l=0.5u $ keeps the switch node up between spikes
-XMreset_ack reset_drain ack reset_mid avss sg13_lv_nmos w=2u l=0.13u $ plain switch
+XMreset_ack reset_drain ack reset_mid avss sg13_lv_nmos w=2u l=0.5u $ long, it holds the kicked membrane off the source while the request waits
 XMreset_src reset_mid vrefr avss avss sg13_lv_nmos w=1u l=2u m=10 $ 10 bias units, about 1.6 uA
 .ends macula_pixel

@@ -63,7 +63,7 @@ CORE_NMOS = [
     ("XMn6", 1.0, 0.13, 1, "avss", "drive", "gate"),
     ("XMreq", 2.0, 0.13, 1, "avss", "gate", "req_n"),
     ("XMreset_top", 3.0, 0.13, 1, "reset_drain", "vout", "vmem"),
-    ("XMreset_ack", 2.0, 0.13, 1, "reset_mid", "ack", "reset_drain"),
+    ("XMreset_ack", 2.0, 0.5, 1, "reset_mid", "ack", "reset_drain"),
     ("XMreset_src", 10.0, 2.0, 10, "avss", "vrefr", "reset_mid"),
     ("XMack_invn", 0.15, 0.13, 1, "avss", "ack", "ack_n"),
 ]

@@ -15,41 +15,46 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-The figures below come from `signoff run signoff/macula.toml -j 8`, the sign-off step of `make test`, on the schematic netlists of this revision with the kit's estimated wire loads. No block is drawn yet, so nothing is extracted, and the model rows wait for the row model. The verdict is SIGNOFF OPEN, with every unmet row in signoff/pending.
+The figures below come from `signoff sim signoff/macula.toml BENCH --corner CORNER` runs of this revision, one bench and corner a run, on the schematic netlists (the pixel is drawn and extracted in its own configuration, but the row's pixel rows do not run on the extracted pixel yet). The model rows wait for the row model. The full `signoff run` of `make test` ends SIGNOFF OPEN, with every unmet row in signoff/pending, which also says why several transient rows are open: some transients of this pixel stop on a too small timestep at the photodiode model, and a stopped run gives no figure.
 
-| Row | Limit | Result | Where | Source | Status |
+| Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| first_decision_tt | at most 35 us | 19.65 us | tt_1v20_27c | schematic | met |
-| first_decision | at most 35 us | 23.95 us (tt 19.65, ff 12.95) | ss_1v08_0c | schematic | met |
-| untrimmed_rate | 31.25 to 52.08 kHz | 32.85 to 72.70 kHz over 24 samples, 8 outside | ff_1v32_70c | schematic, 8 mismatch samples a corner | missed |
-| linearity | at most 5% | 5.01% (tt 4.33%, ff 1.53%) | ss_1v08_0c | schematic | missed |
-| linearity_30p (stretch) | at most 5% | not measured | tt_1v20_27c | schematic | the 30 pA transient stops on a too small timestep |
-| request_edge | at most 10 ns | 0.59 ns | ss_1v08_0c | schematic | met |
-| reset_time | at most 50 ns | 21.5 ns (tt 15.0, ff 7.0) | ss_1v08_0c | schematic | met |
-| request_hold | held (1) | 1 at every corner | | schematic | met |
-| trim_step_min | at least 1% | 2.264% | tt_1v20_27c | schematic, operating points | met |
-| trim_step_max | at most 3.5% | 2.345% | ff_1v32_70c | schematic, operating points | met |
-| supply_current | at most 0.6 uA | 0.289 uA | tt_1v20_27c | schematic | met |
-| rate_mismatch, cal_time, cal_error, first_decision_model, model_agreement | | | | model | not built |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | logic | not built |
+| first_decision_tt, first_decision | at most 35 us | 18.75 us at tt | tt | schematic, whole | tt met, ss and ff open |
+| untrimmed_rate | 31.25 to 52.08 kHz | 40.2 to 42.8 kHz (7 of 8 samples at tt), 42.0 and 42.3 kHz (2 samples at ss) | tt, ss | schematic, pixel_rate | open |
+| linearity | at most 5% | 0.37% at tt and 2.06% at ff from rates written by voided runs | | schematic, pixel_lin | open |
+| request_edge | at most 10 ns | 1.95 to 1.97 ns | tt, ss, ff | schematic, pixel_edge | open (voided runs) |
+| reset_time | at most 50 ns | 24.3 ns (tt), 33.0 ns (ss), 17.7 ns (ff) | | schematic, pixel_edge | open (voided runs) |
+| request_hold | held (1) | 1 at ff | | schematic, pixel_edge | open |
+| trim_step_min, trim_step_max | 1% to 3.5% | 2.247 to 2.289% | tt, ss, ff | schematic, trim | met |
+| supply_current | at most 0.6 uA | not run on this pixel | | | open |
+| model, logic and flow rows | | | | | not built |
 
-Figures printed beside the rows by the same run:
+Figures of the pixel printed beside the rows, schematic, pixel_edge at each corner:
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
-| first count at code 16 (target 176) | 157 | 191 | 118 |
-| first kept bit | 0 | 1 | 0 |
-| charge per period q_fc | 26.9 fC | 30.6 fC | 19.5 fC |
-| overshoot dv_stop_mv | 110 mV | 133 mV | 64 mV |
-| t_fire at 100 pA / 10 nA | 465 / 245 ns | 628 / 335 ns | 284 / 159 ns |
-| membrane capacitance | 140 fF | 148 fF | 128 fF |
+| charge of a steady period at 10 nA, q_fc | 36.0 fC | 38.3 fC | 36.6 fC |
+| membrane capacitance | 129.7 fF | 140.5 fF | 130.7 fF |
+| ramp from the post-reset level to firing | 278 mV | 272 mV | 280 mV |
+| kick swing over avdd before ack | | | 1.00 |
+| firing threshold (100 pA ramp) | | | 1041 mV |
+| t_fire at 10 nA (membrane past the threshold to the kick) | | | 165 ns |
+| t_fire at 100 pA (vout leaving avss to the kick) | | | 1.2 ns |
+| t_dead at 10 nA | | | 204 ns |
+| period at 10 nA | 2.75 us | 2.86 us | 2.61 us |
+
+Empty cells come from runs that stopped before the 100 pA pixel fired. A separate review run (schematic decks with a fine time step) gave thresholds of 829, 639 and 1039 mV, t_fire from vout leaving avss to the kick of 103, 93 and 35 ns at 1 nA, and a reset from ack to the request releasing of 22.9, 29.0 and 17.7 ns at tt, ss and ff. pixel_rate at ss gave a 6 nA period of 4.48 to 4.55 us and a 6 nA to 1 nA rate ratio of 5.23 to 5.28 in two samples. The whole bench at tt counted 182 cycles over the first four 6 nA periods of pixel 0 (target 169), because pd0 has not settled 50 us after reset; a settled pixel needs code 16.
+
+The drawn pixel (layout/macula_pixel.py) measures 254.3 x 56.2 um (macula_pixel.area_um2 = 14280) and passes DRC, LVS and the C-only extraction in `signoff run signoff/macula_pixel.toml --only drc,lvs,pex`. Its one row, request_edge on the extracted pixel at ss, is open (see signoff/pending).
+
+The photodiode is the kit's dpantenna of 10 x 10 um (p+ in n-well). Its model gives a dark current of 2.3, 1.5 and 3.4 pA at tt, ss and ff (mirror bench, 100 pA run), which is the simulator's junction floor rather than a physical reverse current. The dantenna was not used because its model leaks 233 pA at ff and 70 C at every size, from a soft-breakdown branch that does not scale with area.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| macula_pixel | ip/macula_pixel.spice | trim mirror of 1 um2 units with steered branches, 100 fF membrane and 20 fF feedback cap_cmim, starved first inverter with a reset assist, two plain inverters, open-drain request, reset stack |
-| macula_bias | ip/macula_bias.spice | cascoded diode stack for iref, mirrors that set vbn_starve (20 nA a pixel) and vrefr (reset current) |
+| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (25 input, 28 + 1..16 output) with steered branches, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches |
+| macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA a unit, ten units reset a pixel) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
 | macula_cal | rtl/macula_cal.sv | calibration controller, synthesisable SystemVerilog |
@@ -111,6 +116,7 @@ The project needs the following tools, all present on the design machines:
 | Verilator 5 | the logic inside ngspice |
 | Icarus Verilog | the logic tests |
 | Python 3 | the measurement scripts and their tests |
+| KLayout with the kit's SG13_dev PCells | the pixel's layout script |
 | IHP SG13G2 kit under PDK_ROOT | models and kit cells |
 
 ## Commands
@@ -129,14 +135,19 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 
 | Bench | Cells | Figures |
 |---|---|---|
-| whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count and kept_bit beside it |
-| pixel_rate | pixel, bias | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner |
-| pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA) |
-| pixel_edge | pixel, bias | req_fall_ns, reset_ns, req_held, with q_fc, dv_stop_mv and t_fire |
+| whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count, period_6n_us and code_needed beside it |
+| pixel_rate | pixel, bias, selector, row loads | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner, with the 6 nA rate and the ratio of the two |
+| pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA), rates counted from the second request |
+| pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 1 us late acknowledge), req_held, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead |
 | trim | pixel, bias | step_min_pct, step_max_pct over 32 codes at 6 nA, from operating points |
-| idle | row | iavdd_ua after done, clock stopped |
+| trim_rate | pixel, bias | rate steps at codes 0, 15, 16, 17 and 31 at 6 nA by transient |
+| mirror | pixel, bias, selector | mirror gain at 100 pA, 1 nA and 10 nA and the input diode's drain voltage |
+| reference | bias, selector | current into the selected pd and the diodes' margin over 4 UT |
+| idle | row | iavdd_ua with the after-done levels applied as static inputs, clock stopped |
 | pd_settle | pixel, bias, selector | settle_us of pd from dark to 6 nA (design bench, no row) |
 
-Every bench feeds the IP through the kit's photodiode (dantenna, 10 x 10 um) with a current source across it, drives logic levels through sg13g2_buf_1 on dvdd and loads each request line with the receiver (100 kOhm pull-up, 200 fF, acknowledge 20 ns after the request with 1 ns edges). The logic's 10 MHz clock is an XSPICE oscillator inside the digital domain, because it drives no analog node.
+Every bench feeds the IP through the kit's photodiode (dpantenna, 10 x 10 um) with a current source across it, drives logic levels through sg13g2_buf_1 on dvdd and loads each request line with the receiver (100 kOhm pull-up, 200 fF, acknowledge 20 ns after the request with 1 ns edges, ack through sg13g2_buf_1). pixel_rate and pixel_edge load vbn_starve and vrefr with the bias units of the row's further pixels (bench/row_load.spice) and pd with the selector's switch and wire loads. The logic's 10 MHz clock is an XSPICE oscillator inside the digital domain, because it drives no analog node.
 
-Open rows and parts that are not built yet are listed in signoff/pending, which CI prints. A run of `.ci/run` on a clean clone took 835 s on 8 cores, most of it the three whole-row runs, which run in parallel and stop at the first decision.
+`make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst.
+
+Open rows and parts that are not built yet are listed in signoff/pending, which CI prints.
