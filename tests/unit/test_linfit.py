@@ -1,20 +1,10 @@
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(os.path.dirname(HERE))
-CASES = os.path.join(ROOT, "tests", "cases")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from scripts_under_test import CASES, run_script
 
-import linfit  # noqa: E402
-
-
-def run_script(path):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "linfit.py"), path],
-                          capture_output=True, text=True)
+import linfit  # noqa: E402, after the helper puts scripts/ on the path
 
 
 class LinFit(unittest.TestCase):
@@ -43,7 +33,7 @@ class LinFit(unittest.TestCase):
         self.assertAlmostEqual(linfit.lin_error_pct(doubled), linfit.lin_error_pct(points), places=9)
 
     def test_printed_figure(self):
-        result = run_script(os.path.join(CASES, "lin_dead_time.dat"))
+        result = run_script("linfit.py", os.path.join(CASES, "lin_dead_time.dat"))
         self.assertEqual(result.returncode, 0)
         self.assertEqual(result.stdout.strip(), "lin_error_pct = 1.6024")
 
@@ -64,14 +54,14 @@ class LinFit(unittest.TestCase):
                            ("lin_two_points.dat", "at least 3"),
                            ("lin_not_finite.dat", "not finite"),
                            ("no_such_file.dat", "No such file")):
-            result = run_script(os.path.join(CASES, name))
+            result = run_script("linfit.py", os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertNotIn("lin_error_pct", result.stdout, name)
             self.assertIn(says, result.stderr, name)
 
     def test_empty_file_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".dat") as empty:
-            self.assertNotEqual(run_script(empty.name).returncode, 0)
+            self.assertNotEqual(run_script("linfit.py", empty.name).returncode, 0)
 
 
 if __name__ == "__main__":

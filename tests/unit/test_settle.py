@@ -1,27 +1,17 @@
 import math
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(os.path.dirname(HERE))
-CASES = os.path.join(ROOT, "tests", "cases")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from scripts_under_test import CASES, figures, run_script
 
-import settle  # noqa: E402
+import settle  # noqa: E402, after the helper puts scripts/ on the path
 
 SEL = 2e-6
 PERIOD = 4e-6
 STEP = 20e-9
 END = 100e-6
 FINAL = 6e-9
-
-
-def run_script(path):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "settle.py"), path],
-                          capture_output=True, text=True)
 
 
 def record(current_charge, spike_period=None):
@@ -82,7 +72,7 @@ class Settle(unittest.TestCase):
             for row in zip(times, charge, voltage):
                 handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
         try:
-            result = run_script(handle.name)
+            result = run_script("settle.py", handle.name)
         finally:
             os.unlink(handle.name)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -106,14 +96,14 @@ class Settle(unittest.TestCase):
                            ("settle_no_period.dat", "no '# period_s' line"),
                            ("settle_uneven.dat", "not evenly spaced"),
                            ("no_such_file.dat", "No such file")):
-            result = run_script(os.path.join(CASES, name))
+            result = run_script("settle.py", os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertNotIn("settle_us", result.stdout, name)
             self.assertIn(says, result.stderr, name)
 
     def test_empty_file_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".dat") as empty:
-            self.assertNotEqual(run_script(empty.name).returncode, 0)
+            self.assertNotEqual(run_script("settle.py", empty.name).returncode, 0)
 
 
 if __name__ == "__main__":

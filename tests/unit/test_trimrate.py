@@ -1,32 +1,14 @@
 import os
-import subprocess
-import sys
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(os.path.dirname(HERE))
-CASES = os.path.join(ROOT, "tests", "cases")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from scripts_under_test import CASES, figures, run_script
 
-import trimrate  # noqa: E402
-
-
-def run_script(path):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trimrate.py"), path],
-                          capture_output=True, text=True)
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
+import trimrate  # noqa: E402, after the helper puts scripts/ on the path
 
 
 class TrimRate(unittest.TestCase):
     def test_ideal_mirror(self):
-        result = run_script(os.path.join(CASES, "trim_rate_ideal.dat"))
+        result = run_script("trimrate.py", os.path.join(CASES, "trim_rate_ideal.dat"))
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result.stdout)
         self.assertEqual(sorted(values), ["mean_step_pct", "range_high", "range_low",
@@ -37,7 +19,7 @@ class TrimRate(unittest.TestCase):
         self.assertAlmostEqual(values["range_high"], 59 / 44, places=3)
 
     def test_msb_step_apart_from_its_neighbour(self):
-        values = figures(run_script(os.path.join(CASES, "trim_rate_uneven.dat")).stdout)
+        values = figures(run_script("trimrate.py", os.path.join(CASES, "trim_rate_uneven.dat")).stdout)
         self.assertAlmostEqual(values["step_15_16_pct"], 100 * 2 / 45, places=3)
         self.assertAlmostEqual(values["step_16_17_pct"], 100 * 1 / 45, places=3)
         self.assertAlmostEqual(values["range_low"], 28 / 45, places=3)
@@ -55,7 +37,7 @@ class TrimRate(unittest.TestCase):
                            ("trim_rate_garbled.dat", "not a number"),
                            ("trim_rate_other_code.dat", "code 8 is not one of"),
                            ("no_such_file.dat", "No such file")):
-            result = run_script(os.path.join(CASES, name))
+            result = run_script("trimrate.py", os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertNotIn("step_15_16_pct", result.stdout, name)
             self.assertIn(says, result.stderr, name)

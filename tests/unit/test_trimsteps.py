@@ -1,44 +1,26 @@
 import os
-import subprocess
-import sys
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(os.path.dirname(HERE))
-CASES = os.path.join(ROOT, "tests", "cases")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from scripts_under_test import CASES, figures, run_script
 
-import trimsteps  # noqa: E402
-
-
-def run_script(path):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trimsteps.py"), path],
-                          capture_output=True, text=True)
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
+import trimsteps  # noqa: E402, after the helper puts scripts/ on the path
 
 
 class TrimSteps(unittest.TestCase):
     def test_ideal_mirror(self):
-        values = figures(run_script(os.path.join(CASES, "trim_ideal.dat")).stdout)
+        values = figures(run_script("trimsteps.py", os.path.join(CASES, "trim_ideal.dat")).stdout)
         self.assertAlmostEqual(values["step_min_pct"], 100 / 44, places=3)
         self.assertAlmostEqual(values["step_max_pct"], 100 / 44, places=3)
         self.assertAlmostEqual(values["gain_range_low"], 28 / 44, places=3)
         self.assertAlmostEqual(values["gain_range_high"], 59 / 44, places=3)
 
     def test_msb_step_is_the_smallest(self):
-        values = figures(run_script(os.path.join(CASES, "trim_msb_dnl.dat")).stdout)
+        values = figures(run_script("trimsteps.py", os.path.join(CASES, "trim_msb_dnl.dat")).stdout)
         self.assertAlmostEqual(values["step_min_pct"], 100 * 0.12 / 43.12, places=3)
         self.assertAlmostEqual(values["step_max_pct"], 100 / 43.12, places=3)
 
     def test_backwards_mirror_is_negative(self):
-        values = figures(run_script(os.path.join(CASES, "trim_reversed.dat")).stdout)
+        values = figures(run_script("trimsteps.py", os.path.join(CASES, "trim_reversed.dat")).stdout)
         self.assertAlmostEqual(values["step_max_pct"], -100 / 43, places=3)
 
     def test_worst_in_both_orders(self):
@@ -55,7 +37,7 @@ class TrimSteps(unittest.TestCase):
 
     def test_bad_inputs_fail(self):
         for name in ("trim_garbled.dat", "trim_missing_code.dat", "no_such_file.dat"):
-            result = run_script(os.path.join(CASES, name))
+            result = run_script("trimsteps.py", os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertNotIn("step_min_pct", result.stdout, name)
 
