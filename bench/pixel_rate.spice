@@ -54,7 +54,7 @@ Shold held xpixel.vmem release 0 hold
 save req_n dvdd
 
 * 1 nA, spikes 2 to 4
-tran 20n 110u 0 20n
+tran 20n 130u 0 20n
 let half = v(dvdd)[0] / 2
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=4
@@ -65,7 +65,7 @@ set rate_1n = "$&rate_1n"
 
 * 6 nA, the same sample, spikes 2 to 5
 alter ipd dc = 6n
-tran 5n 22u 0 5n
+tran 5n 30u 0 5n
 let half = v(dvdd)[0] / 2
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=5

@@ -15,37 +15,37 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-The figures below come from `signoff sim signoff/macula.toml BENCH --corner CORNER` runs of this revision, one bench and corner a run, on the schematic netlists (the pixel is drawn and extracted in its own configuration, but the row's pixel rows do not run on the extracted pixel yet). The model rows wait for the row model. The full `signoff run` of `make test` ends SIGNOFF OPEN, with every unmet row in signoff/pending, which also says why several transient rows are open: some transients of this pixel stop on a too small timestep at the photodiode model, and a stopped run gives no figure.
+The figures below come from the CI run of this revision (`bash .ci/run` on a clean clone, 1439 s on 8 cores), which runs `signoff run` on both configurations, on the schematic netlists unless stated. The pixel is drawn and extracted in its own configuration, but the row's pixel rows do not run on the extracted pixel yet. The model rows wait for the row model. Both configurations end SIGNOFF OPEN, with every unmet row in signoff/pending, which also says why several transient rows are open: some transients of this pixel stop on a too small timestep at the photodiode model, and a stopped run gives no figure.
 
-| Row | Limit | Result | Corners | Source | Status |
-|---|---|---|---|---|---|
-| first_decision_tt, first_decision | at most 35 us | 18.75 us at tt | tt | schematic, whole | tt met, ss and ff open |
-| untrimmed_rate | 31.25 to 52.08 kHz | 40.2 to 42.8 kHz (7 of 8 samples at tt), 42.0 and 42.3 kHz (2 samples at ss) | tt, ss | schematic, pixel_rate | open |
-| linearity | at most 5% | 0.37% at tt and 2.06% at ff from rates written by voided runs | | schematic, pixel_lin | open |
-| request_edge | at most 10 ns | 1.95 to 1.97 ns | tt, ss, ff | schematic, pixel_edge | open (voided runs) |
-| reset_time | at most 50 ns | 24.3 ns (tt), 33.0 ns (ss), 17.7 ns (ff) | | schematic, pixel_edge | open (voided runs) |
-| request_hold | held (1) | 1 at ff | | schematic, pixel_edge | open |
-| trim_step_min, trim_step_max | 1% to 3.5% | 2.247 to 2.289% | tt, ss, ff | schematic, trim | met |
-| supply_current | at most 0.6 uA | not run on this pixel | | | open |
-| model, logic and flow rows | | | | | not built |
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| first_decision_tt, first_decision | at most 35 us | 20.45 us (ss), 18.15 us (ff); the tt run stopped on the photodiode's timestep (18.75 us in an earlier run) | schematic, whole | open |
+| untrimmed_rate | 31.25 to 52.08 kHz | 41.6 to 45.7 kHz (tt, 8 samples), 39.6 to 44.5 kHz (ss, 7 samples), 43.8 to 51.3 kHz (ff, 8 samples) | schematic, pixel_rate | open, not every run gave a value |
+| linearity | at most 5% | 0.37% (tt) and 2.06% (ff) from rates written by runs that later stopped | schematic, pixel_lin | open |
+| request_edge | at most 10 ns | 0.24 ns at ff in CI, 1.95 to 1.97 ns in earlier runs; the ss run stopped | schematic, pixel_edge | open |
+| reset_time | at most 50 ns | 17.0 ns (ff, worse of normal and late), 24.3 ns (tt) and 33.0 ns (ss) after the normal acknowledge in earlier runs | schematic, pixel_edge | open |
+| request_hold | held (1) | 1 at ff | schematic, pixel_edge | open |
+| trim_step_min, trim_step_max | 1% to 3.5% | 2.247 to 2.289% | schematic, trim | met |
+| supply_current | at most 0.6 uA | 0.456 uA | schematic, idle | met |
+| model, logic and flow rows | | | | not built |
 
-Figures of the pixel printed beside the rows, schematic, pixel_edge at each corner:
+Figures of the pixel printed beside the rows, schematic, pixel_edge at each corner (ff from the CI run, tt and ss from earlier runs of the same deck):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
-| charge of a steady period at 10 nA, q_fc | 36.0 fC | 38.3 fC | 36.6 fC |
-| membrane capacitance | 129.7 fF | 140.5 fF | 130.7 fF |
-| ramp from the post-reset level to firing | 278 mV | 272 mV | 280 mV |
+| charge of a steady period at 10 nA, q_fc | 36.0 fC | 38.3 fC | 35.1 fC |
+| membrane capacitance | 129.7 fF | 140.5 fF | 128.6 fF |
+| ramp from the post-reset level to firing | 278 mV | 272 mV | 272 mV |
 | kick swing over avdd before ack | | | 1.00 |
-| firing threshold (100 pA ramp) | | | 1041 mV |
-| t_fire at 10 nA (membrane past the threshold to the kick) | | | 165 ns |
-| t_fire at 100 pA (vout leaving avss to the kick) | | | 1.2 ns |
-| t_dead at 10 nA | | | 204 ns |
-| period at 10 nA | 2.75 us | 2.86 us | 2.61 us |
+| firing threshold (100 pA ramp) | | | 1040 mV |
+| t_fire at 10 nA (membrane past the threshold to the kick) | | | 151 ns |
+| t_fire at 100 pA (vout leaving avss to the kick) | | | 41.6 ns |
+| t_dead at 10 nA | | | 191 ns |
+| period at 10 nA | 2.75 us | 2.86 us | 2.57 us |
 
-Empty cells come from runs that stopped before the 100 pA pixel fired. A separate review run (schematic decks with a fine time step) gave thresholds of 829, 639 and 1039 mV, t_fire from vout leaving avss to the kick of 103, 93 and 35 ns at 1 nA, and a reset from ack to the request releasing of 22.9, 29.0 and 17.7 ns at tt, ss and ff. pixel_rate at ss gave a 6 nA period of 4.48 to 4.55 us and a 6 nA to 1 nA rate ratio of 5.23 to 5.28 in two samples. The whole bench at tt counted 182 cycles over the first four 6 nA periods of pixel 0 (target 169), because pd0 has not settled 50 us after reset; a settled pixel needs code 16.
+Empty cells come from runs that stopped before the 100 pA pixel fired. A separate review run (schematic decks with a fine time step) gave thresholds of 829, 639 and 1039 mV, t_fire from vout leaving avss to the kick of 103, 93 and 35 ns at 1 nA, and a reset from ack to the request releasing of 22.9, 29.0 and 17.7 ns at tt, ss and ff. In CI, pixel_rate gave a 6 nA to 1 nA rate ratio of 5.17 to 5.34 at tt (about 1.0% one sigma), and the whole bench counted 185 cycles at ss and 163 at ff over the first four 6 nA periods of pixel 0 (target 169, code needed 20.2 and 14.4), and 182 at tt in an earlier run, because pd0 has not fully settled 50 us after reset.
 
-The drawn pixel (layout/macula_pixel.py) measures 254.3 x 56.2 um (macula_pixel.area_um2 = 14280) and passes DRC, LVS and the C-only extraction in `signoff run signoff/macula_pixel.toml --only drc,lvs,pex`. Its one row, request_edge on the extracted pixel at ss, is open (see signoff/pending).
+The drawn pixel (layout/macula_pixel.py, doc/macula_pixel_layout.png) measures 254.3 x 56.2 um (macula_pixel.area_um2 = 14280) and passes DRC, LVS and the C-only extraction in the CI run. Its one row, request_edge on the extracted pixel at ss, is open (see signoff/pending). Both planted faults are caught in CI: the MSB branch's swapped steering gates fail trim_step_min, and a mirror unit's drain on the wrong branch fails LVS.
 
 The photodiode is the kit's dpantenna of 10 x 10 um (p+ in n-well). Its model gives a dark current of 2.3, 1.5 and 3.4 pA at tt, ss and ff (mirror bench, 100 pA run), which is the simulator's junction floor rather than a physical reverse current. The dantenna was not used because its model leaks 233 pA at ff and 70 C at every size, from a soft-breakdown branch that does not scale with area.
 
