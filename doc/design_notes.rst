@@ -116,6 +116,32 @@ Regeneration latch and the operating point
    to five bias units, so no latched state exists while vmem sits under the
    threshold.
 
+Extracted membrane wiring
+   The drawn pixel carries about 77 fF of wiring on vmem and 370 fF on pd,
+   mostly the poly ends of the 40 um mirror gates, against the schematic's
+   2 fF and 5 fF estimates. With the overshoot set by the membrane
+   capacitance, the charge of a period rose from 38 fC to about 61 fC at ss
+   on the extracted pixel, which would put the untrimmed rate under its
+   floor. The row's pixel rows therefore still run on the schematic, and
+   the layout key waits for a tighter core layout or a mirror gain set
+   from the extracted charge.
+
+Transients stopped at the photodiode
+   With this pixel, transients stop on 'timestep too small' at the kit's
+   dpantenna (its dparea junction) in some runs at every corner, most often
+   at 100 pA and at pixel 0 of the whole bench. Gear at reltol 1e-3 with a
+   1 pA current tolerance, trap with 1 pA, a starting guess on pd and a
+   1 pF-scale wire load on pd each cured some runs and not others. The
+   rows whose runs stop are listed as open.
+
+Free-running pixels in one deck
+   A deck with a pixel held just under its threshold found no operating
+   point at ss, and the 100 pA pixel of pixel_edge fired while held when
+   the hold level came from the 10 nA pixel's first spike, because the 10
+   nA pixel passes its threshold by about 20 mV before it fires. The bench
+   now stops at that first spike, sets the slow pixel's hold 25 mV under
+   it and lets it go at 5 us.
+
 Reference and selector
 ----------------------
 
