@@ -4,7 +4,7 @@ import unittest
 
 from scripts_under_test import CASES, run_script
 
-import linfit  # noqa: E402, after the helper puts scripts/ on the path
+import linfit  # noqa: E402, scripts_under_test puts scripts/ on the path
 
 
 class LinFit(unittest.TestCase):

@@ -5,7 +5,7 @@ import unittest
 
 from scripts_under_test import CASES, figures, run_script
 
-import settle  # noqa: E402, after the helper puts scripts/ on the path
+import settle  # noqa: E402, scripts_under_test puts scripts/ on the path
 
 SEL = 2e-6
 PERIOD = 4e-6

@@ -3,7 +3,7 @@ import unittest
 
 from scripts_under_test import CASES, figures, run_script
 
-import trimrate  # noqa: E402, after the helper puts scripts/ on the path
+import trimrate  # noqa: E402, scripts_under_test puts scripts/ on the path
 
 
 class TrimRate(unittest.TestCase):
