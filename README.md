@@ -54,7 +54,7 @@ The photodiode is the kit's dpantenna of 10 x 10 um (p+ in n-well). Its model gi
 | Block | File | Contents |
 |---|---|---|
 | macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (25 input, 28 + 1..16 output) with steered branches, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches |
-| macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA a unit, ten units reset a pixel) |
+| macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA in its diode, 104 to 133 nA in a pixel unit over the corners, ten units reset a pixel) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
 | macula_cal | rtl/macula_cal.sv | calibration controller, synthesisable SystemVerilog |
