@@ -15,7 +15,7 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-The figures below come from the CI run of this revision (`bash .ci/run` on a clean clone, 1439 s on 8 cores), which runs `signoff run` on both configurations, on the schematic netlists unless stated. The pixel is drawn and extracted in its own configuration, but the row's pixel rows do not run on the extracted pixel yet. The model rows wait for the row model. Both configurations end SIGNOFF OPEN, with every unmet row in signoff/pending, which also says why several transient rows are open: some transients of this pixel stop on a too small timestep at the photodiode model, and a stopped run gives no figure.
+The figures below come from the CI run of this revision (`bash .ci/run` on a clean clone, 1439 s and 1513 s on 8 cores in two runs), which runs `signoff run` on both configurations, on the schematic netlists unless stated. The pixel is drawn and extracted in its own configuration, but the row's pixel rows do not run on the extracted pixel yet. The model rows wait for the row model. Both configurations end SIGNOFF OPEN, with every unmet row in signoff/pending, which also says why several transient rows are open: some transients of this pixel stop on a too small timestep at the photodiode model, and a stopped run gives no figure.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
