@@ -157,20 +157,6 @@ echo "ramp_mv = $&ramp_mv"
 let q = ctotal * (vmem_fire - vmem_post) * 1e15
 echo "q_fc = $&q"
 
-* membrane current that does not scale with light, from the two ramp slopes
-let slope_from = kick2 + 600n
-let slope_to = kick3 - 600n
-meas tran v_from find v(xbright.vmem) at=$&slope_from
-meas tran v_to find v(xbright.vmem) at=$&slope_to
-let current_10n = ctotal * (v_to - v_from) / (slope_to - slope_from)
-let slope_from = vout_start - 4u
-let slope_to = vout_start - 1u
-meas tran w_from find v(xlate.vmem) at=$&slope_from
-meas tran w_to find v(xlate.vmem) at=$&slope_to
-let current_100p = ctotal * (w_to - w_from) / (slope_to - slope_from)
-let offset = (current_100p - current_10n / 100) / (1 - 1 / 100) * 1e12
-echo "vmem_offset_pa = $&offset"
-
 * request edge at 100 pA
 meas tran edge_start when v(req_late)=$&level90 fall=1
 meas tran edge_end when v(req_late)=$&level10 fall=1

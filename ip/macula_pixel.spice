@@ -60,12 +60,12 @@ XMbase27 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMbase28 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 
 * dump node near the ramp
-XMdump_load avss avss dump avdd sg13_lv_pmos w=0.15u l=10u
+XMdump_load avss avss dump avdd sg13_lv_pmos w=0.15u l=10u $ long diode to avss, holds the dump node a threshold up, near the ramp
 
 * trim branch 0, 1 unit
 XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.15u l=0.13u $ minimum width for the least drain leakage on vmem
-XMdump0 dump trim0_avdd branch0 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump0 dump trim0_avdd branch0 avdd sg13_lv_pmos w=0.15u l=0.13u $ same switch as the join, the branch never floats
 
 * trim branch 1, 2 units
 XMtrim1_1 branch1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
@@ -176,13 +176,13 @@ XMkeep_switch keep ack_n avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ on only while a
 
 * kick driver
 XMp3 vout_b vout avdd avdd sg13_lv_pmos w=0.5u l=0.13u $ small load on vout
-XMn3 vout_b vout avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMn3 vout_b vout avss avss sg13_lv_nmos w=0.3u l=0.13u $ half the pmos, the rising kick is the edge that counts
 XMp4 kick vout_b avdd avdd sg13_lv_pmos w=1u l=0.13u $ 20 fF rail to rail in about 1 ns
-XMn4 kick vout_b avss avss sg13_lv_nmos w=0.5u l=0.13u
+XMn4 kick vout_b avss avss sg13_lv_nmos w=0.5u l=0.13u $ undoes the kick within 2 ns at the end of the reset
 
 * request driver, after the kick
 XMp5 drive kick avdd avdd sg13_lv_pmos w=0.6u l=0.13u $ first taper stage
-XMn5 drive kick avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMn5 drive kick avss avss sg13_lv_nmos w=0.3u l=0.13u $ half the pmos, as in the kick driver
 XMp6 gate drive avdd avdd sg13_lv_pmos w=2u l=0.13u $ drives the open-drain gate in under 1 ns
 XMn6 gate drive avss avss sg13_lv_nmos w=1u l=0.13u $ releases the request within a nanosecond
 XMreq req_n gate avss avss sg13_lv_nmos w=2u l=0.13u $ well over 40 uA plus the pull-up at ss, 1.08 V, 0 C
