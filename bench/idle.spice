@@ -67,8 +67,9 @@ Xrow avdd 0 dvdd 0 iref
 * The request loop has no dc point, so every membrane starts at its own level and the pixels fire out of step.
 .ic v(xrow.xpixel0.vmem)=0.8 v(xrow.xpixel1.vmem)=0.7 v(xrow.xpixel2.vmem)=0.6 v(xrow.xpixel3.vmem)=0.5 v(xrow.xpixel4.vmem)=0.4 v(xrow.xpixel5.vmem)=0.3 v(xrow.xpixel6.vmem)=0.2 v(xrow.xpixel7.vmem)=0.1
 
-* The photodiode model stops gear on a too small timestep as a pixel fires at the default 100 fA.
-.option reltol=1e-3 itl4=100 abstol=1e-12
+* The photodiode model stops the run on a too small timestep as a pixel fires unless chgtol keeps
+* the steps short ahead of the edge.
+.option reltol=1e-3 itl4=100 abstol=1e-12 chgtol=1e-16
 
 .save i(vavdd) v(req_n0)
 .tran 20n 58u

@@ -42,6 +42,10 @@ Xreceiver req_n0 ack0 dvdd 0 receiver
 * operating point at ss alternates with the receiver.
 .ic v(xpixel.vmem)={0.3*vdd}
 
+* The photodiode model stops the run on a too small timestep as the pixel fires unless chgtol keeps
+* the steps short ahead of the edge.
+.option reltol=1e-4 itl4=100 method=trap abstol=1e-15 chgtol=1e-16
+
 .save i(vsense) v(pd0) v(sel_in) v(req_n0)
 .tran 20n 200u
 

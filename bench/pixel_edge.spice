@@ -47,9 +47,9 @@ Xwire_late pd_late 0 cparasitic c=200f
 Xlate avdd 0 pd_late ack_late req_late vbn_starve vrefr low low low low high macula_pixel
 Xreceiver_late req_late ack_late dvdd 0 receiver_late
 
-* 10 nA with the normal acknowledge
+* 10 nA with the normal acknowledge, 1 nA up to its first spike
 Xdiode_bright 0 pd_bright dpantenna w=10u l=10u
-Ipd_bright pd_bright 0 10n
+Ipd_bright pd_bright 0 1n
 Xwire_bright pd_bright 0 cparasitic c=200f
 Xbright avdd 0 pd_bright ack_bright req_bright vbn_starve vrefr low low low low high macula_pixel
 Xreceiver_bright req_bright ack_bright dvdd 0 receiver
@@ -61,39 +61,51 @@ Xcfb_alone cfb_top cfb_sense cap_cmim w=3.63u l=3.63u
 Vcfb_sense cfb_sense 0 0
 
 * Without a starting guess on pd the operating point search fails at ss.
-.nodeset v(pd_late)={vdd-0.3} v(pd_bright)={vdd-0.43}
+.nodeset v(pd_late)={vdd-0.3} v(pd_bright)={vdd-0.38}
 
 * membrane holds
-* Both membranes are held for the operating point. The bright one is let go 10 ns into the run, and
-* the slow one at 5 us from 25 mV under the level at which the bright one first fired.
-.param held_late = {0.5*vdd}
-.param held_bright = {0.5*vdd}
+* Both membranes are held for the operating point. The bright one is let go 10 ns into the run and
+* ramps at 1 nA to its first spike, where its vout leaves avss about 6 mV over the threshold; at
+* 10 nA it would be 30 to 70 mV over. There the bright pixel goes to 10 nA, and the slow one is
+* let go from 20 mV under that level. A hold over the threshold fires the slow pixel while held,
+* and at ss the operating point of a pixel held within 90 mV of its threshold can latch.
+.param held_late = {0.4*vdd}
+.param held_bright = {0.9*vdd-0.5}
 Vheld_late held_late 0 {held_late}
 Vheld_bright held_bright 0 {held_bright}
 Vrelease release 0 pwl(0 1 10n 1 11n 0)
-Vrelease_late release_late 0 pwl(0 1 5u 1 5.001u 0)
+Vrelease_late release_late 0 1
 Shold_late held_late xlate.vmem release_late 0 hold
 Shold_bright held_bright xbright.vmem release 0 hold
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
-* The photodiode model stops the run on a too small timestep at 100 pA unless gear runs at a 1e-3
-* tolerance with 1 pA of current tolerance, which is ample for times in nanoseconds.
-.option method=gear reltol=1e-3 itl4=100 abstol=1e-12
+* The photodiode model's convergence test weighs its junction capacitance by the time step against
+* abstol, and stops the run on a too small timestep as a pixel fires unless chgtol keeps the steps
+* short ahead of the edge. With the default chgtol 2 to 8 runs in 21 stopped, with 1e-16 none.
+.option reltol=1e-4 itl4=100 method=trap abstol=1e-15 chgtol=1e-16
 
 .control
-save dvdd req_bright ack_bright xbright.vmem xbright.kick i(vcfb_sense) req_late ack_late xlate.vmem xlate.vout xlate.kick
+save dvdd req_bright ack_bright xbright.vmem xbright.vout xbright.kick i(vcfb_sense) req_late ack_late xlate.vmem xlate.vout xlate.kick
 
 * the slow membrane waits just under the threshold of the first spike
-stop when v(xbright.kick) > 0.6
-tran 0.5n 40u 0 20n
+stop when v(xbright.vout) > 0.1
+tran 0.5n 60u 0 20n
 let last = length(time) - 1
-let kick_time = time[last]
 let supply = v(dvdd)[0]
 set supply = "$&supply"
-let look = kick_time - 20n
-meas tran first_threshold find v(xbright.vmem) at=$&look
-let start = first_threshold - 0.025
+let first_threshold = v(xbright.vmem)[last]
+let start = first_threshold - 0.02
+let first_time = time[last]
+set first_time = "$&first_time"
 alter vheld_late dc = $&start
+alter ipd_bright dc = 10n
+delete all
+
+* the slow membrane reaches its hold level before it is let go
+let release_time = time[last] + 300n
+stop when time > $&release_time
+resume
+alter vrelease_late dc = 0
 delete all
 resume
 
@@ -107,40 +119,40 @@ meas tran q_before find charge at=0.9u
 meas tran q_after find charge at=1.5u
 let cfb = abs(q_after - q_before)
 
-* steady spikes 2 and 3 at 10 nA
-meas tran kick2 when v(xbright.kick)=$&half rise=2
-meas tran kick3 when v(xbright.kick)=$&half rise=3
-meas tran end3 when v(xbright.kick)=$&half fall=3
-meas tran ack3 when v(ack_bright)=$&half rise=3
+* steady spikes 4 and 5, the third and fourth at 10 nA, after pd has settled
+meas tran kick2 when v(xbright.kick)=$&half rise=4
+meas tran kick3 when v(xbright.kick)=$&half rise=5
+meas tran end3 when v(xbright.kick)=$&half fall=5
+meas tran ack3 when v(ack_bright)=$&half rise=5
 let period_10n = (kick3 - kick2) * 1e6
 echo "period_10n_us = $&period_10n"
 
 * static threshold from the 100 pA ramp, the membrane just before vout leaves avss
-meas tran vout_start when v(xlate.vout)=$&level10 rise=1 from=5u
+meas tran vout_start when v(xlate.vout)=$&level10 rise=1 from=$first_time
 let before_vout = vout_start - 2n
 meas tran vthr find v(xlate.vmem) at=$&before_vout
 let vthr_mv = vthr * 1e3
 echo "vthr_mv = $&vthr_mv"
 
 * firing at 10 nA and 100 pA, and the dead time
-let from_ramp = kick3 - 400n
+let from_ramp = kick2 + 300n
 meas tran cross3 when v(xbright.vmem)=$&vthr rise=1 from=$&from_ramp
 let fire_10n = (kick3 - cross3) * 1e9
 echo "t_fire_10n_ns = $&fire_10n"
 let dead = (end3 - cross3) * 1e9
 echo "t_dead_ns = $&dead"
-meas tran kick_late when v(xlate.kick)=$&half rise=1 from=5u
+meas tran kick_late when v(xlate.kick)=$&half rise=1 from=$first_time
 let fire_100p = (kick_late - vout_start) * 1e9
 echo "t_fire_100p_ns = $&fire_100p"
 
 * kick swing before the acknowledge, and the membrane's step with it
-meas tran ack_late_rise when v(ack_late)=$&half rise=1 from=5u
+meas tran ack_late_rise when v(ack_late)=$&half rise=1 from=$first_time
 meas tran kick_peak max v(xlate.kick) from=$&kick_late to=$&ack_late_rise
 let kick_swing = kick_peak / $supply
 echo "kick_swing = $&kick_swing"
 meas tran kick_top max v(xbright.kick) from=$&kick3 to=$&ack3
 let low_kick = 0.1 * $supply
-meas tran kick3_start when v(xbright.kick)=$&low_kick rise=3
+meas tran kick3_start when v(xbright.kick)=$&low_kick rise=5
 let before_kick = kick3_start - 2n
 meas tran vmem_fire find v(xbright.vmem) at=$&before_kick
 let after_kick = kick3 + 3n
@@ -164,7 +176,7 @@ let req_fall = (edge_end - edge_start) * 1e9
 echo "req_fall_ns = $&req_fall"
 
 * request held through the late acknowledge
-meas tran late_fall when v(req_late)=$&half fall=1 from=5u
+meas tran late_fall when v(req_late)=$&half fall=1 from=$first_time
 let hold_from = late_fall + 10e-9
 meas tran late_peak max v(req_late) from=$&hold_from to=$&ack_late_rise
 let held = late_peak lt half
@@ -177,7 +189,7 @@ let near3 = post3 + 0.005
 meas tran reached3 when v(xbright.vmem)=$&near3 fall=1 from=$&ack3
 let reset_normal = (reached3 - ack3) * 1e9
 echo "reset_normal_ns = $&reset_normal"
-meas tran end_late when v(xlate.kick)=$&half fall=1 from=5u
+meas tran end_late when v(xlate.kick)=$&half fall=1 from=$first_time
 let settled_late = end_late + 200n
 meas tran post_late find v(xlate.vmem) at=$&settled_late
 let near_late = post_late + 0.005

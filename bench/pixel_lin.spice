@@ -6,9 +6,10 @@ macula-trim pixel rate against photocurrent at mid code
 * so the periods are counted from the second fall, which always ends a full ramp and reset.
 .ic v(xpixel.vmem)={vdd}
 
-* With gear, with the default ten iterations a time point, at abstol 100 fA or at reltol 1e-3 the
-* solver stops on a too small timestep as the membrane creeps through the threshold at some corner.
-.option reltol=1e-4 itl4=100 method=trap abstol=1e-15
+* The photodiode model's convergence test weighs its junction capacitance by the time step against
+* abstol, and stops the run on a too small timestep as a pixel fires unless chgtol keeps the steps
+* short ahead of the edge. With the default chgtol 2 to 8 runs in 21 stopped, with 1e-16 none.
+.option reltol=1e-4 itl4=100 method=trap abstol=1e-15 chgtol=1e-16
 
 .control
 save req_n dvdd

@@ -39,22 +39,25 @@ Xreceiver req_n ack dvdd 0 receiver
 * Without a starting guess on pd the operating point search fails at ss.
 .nodeset v(pd)={vdd-0.38}
 
-* The membrane is held for the operating point and let go 10 ns into the run.
-.param held = {0.5*vdd}
+* The membrane is held for the operating point and let go 10 ns into the run. The hold sits well
+* under the threshold, because at ss a mismatch sample held at half the supply found its operating
+* point with vout high, and the receiver's bridge never settled.
+.param held = {0.4*vdd}
 Vheld held 0 {held}
 Vrelease release 0 pwl(0 1 10n 1 11n 0)
 Shold held xpixel.vmem release 0 hold
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
-* The photodiode model stops the run on a too small timestep unless gear runs at a 1e-3 tolerance
-* with 1 pA of current tolerance.
-.option method=gear reltol=1e-3 itl4=100 abstol=1e-12
+* The photodiode model's convergence test weighs its junction capacitance by the time step against
+* abstol, and stops the run on a too small timestep as a pixel fires unless chgtol keeps the steps
+* short ahead of the edge. With the default chgtol 2 to 8 runs in 21 stopped, with 1e-16 none.
+.option reltol=1e-4 itl4=100 method=trap abstol=1e-15 chgtol=1e-16
 
 .control
 save req_n dvdd
 
 * 1 nA, spikes 2 to 4
-tran 20n 130u 0 20n
+tran 20n 150u 0 20n
 let half = v(dvdd)[0] / 2
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=4

@@ -34,6 +34,10 @@ Xreceiver req_n ack dvdd 0 receiver
 
 .ic v(xpixel.vmem)={0.5*vdd}
 
+* The photodiode model stops the run on a too small timestep as the pixel fires unless chgtol keeps
+* the steps short ahead of the edge.
+.option reltol=1e-4 itl4=100 method=trap abstol=1e-15 chgtol=1e-16
+
 .control
 save req_n dvdd
 let high = @vdvdd[dc]

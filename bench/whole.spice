@@ -12,7 +12,10 @@ Iref avdd iref 6n
 Rref avdd iref 100G
 Cref iref 0 100f
 
-* photodiodes, pixel 0 dark on the reference, the others lit at 1 nA
+* photodiodes, pixel 0 dark on the reference, pixel 1 lit at 1 nA and ignored while unselected,
+* the others dim at 50 pA
+* A pd with no current at all is left at femtoamps by the junction model, and the operating point
+* then fails at ss, so pixel 0 carries 1 pA.
 Xd0 0 pd0 dpantenna w=10u l=10u
 Xd1 0 pd1 dpantenna w=10u l=10u
 Xd2 0 pd2 dpantenna w=10u l=10u
@@ -21,13 +24,14 @@ Xd4 0 pd4 dpantenna w=10u l=10u
 Xd5 0 pd5 dpantenna w=10u l=10u
 Xd6 0 pd6 dpantenna w=10u l=10u
 Xd7 0 pd7 dpantenna w=10u l=10u
+Ipd0 pd0 0 1p
 Ipd1 pd1 0 1n
-Ipd2 pd2 0 1n
-Ipd3 pd3 0 1n
-Ipd4 pd4 0 1n
-Ipd5 pd5 0 1n
-Ipd6 pd6 0 1n
-Ipd7 pd7 0 1n
+Ipd2 pd2 0 50p
+Ipd3 pd3 0 50p
+Ipd4 pd4 0 50p
+Ipd5 pd5 0 50p
+Ipd6 pd6 0 50p
+Ipd7 pd7 0 50p
 
 * receivers
 Xreceiver0 req_n0 ack0 dvdd 0 receiver
@@ -76,14 +80,14 @@ Vclock_control clock_control 0 1
 Aclock clock_control clk clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-10 fall_delay=1e-10)
 
-* target of 169 counts, four 6 nA periods of a nominal pixel at code 16 at tt (pixel_rate, 4.22 us)
+* target of 183 counts, four 6 nA periods of a nominal drawn pixel at code 16 at tt (pixel_rate, 4.58 us)
 Ahigh high tie_high
 Alow low tie_low
 .model tie_high d_pullup
 .model tie_low d_pulldown
 
 * calibration logic, inputs {clk, rst_n, target[11:0], req_n[7:0]}, outputs {done, ref_en, sel[7:0], trim[39:0]}
-Acal [clk rst_n low low low low high low high low high low low high
+Acal [clk rst_n low low low low high low high high low high high high
 +     req7 req6 req5 req4 req3 req2 req1 req0]
 +    [done ref_en sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 +     t7_4 t7_3 t7_2 t7_1 t7_0 t6_4 t6_3 t6_2 t6_1 t6_0
@@ -156,15 +160,16 @@ Xb_trim7_3 trim7_3 t7_3_l dvdd 0 sg13g2_buf_1
 Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 
 * Without a starting guess on pd the operating point search fails at ss.
-.nodeset v(pd0)={vdd-0.25} v(pd1)={vdd-0.38} v(pd2)={vdd-0.38} v(pd3)={vdd-0.38} v(pd4)={vdd-0.38} v(pd5)={vdd-0.38} v(pd6)={vdd-0.38} v(pd7)={vdd-0.38}
+.nodeset v(pd0)={vdd-0.25} v(pd1)={vdd-0.38} v(pd2)={vdd-0.25} v(pd3)={vdd-0.25} v(pd4)={vdd-0.25} v(pd5)={vdd-0.25} v(pd6)={vdd-0.25} v(pd7)={vdd-0.25}
 
 * The request loop has no dc point, so every membrane is set, and the lit pixels start out of step.
 .ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.55 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40
 + v(xrow.xpixel5.vmem)=0.35 v(xrow.xpixel6.vmem)=0.30 v(xrow.xpixel7.vmem)=0.25
 
 * The figures are clock counts, so 1e-3 is enough, and 1e-4 triples the run time. The photodiode
-* model stops trap on a too small timestep after reset release, and gear at the default 100 fA.
-.option reltol=1e-3 itl4=100 method=gear abstol=1e-12
+* model stops the run on a too small timestep as a pixel fires unless chgtol keeps the steps short
+* ahead of the edge.
+.option reltol=1e-3 itl4=100 method=gear abstol=1e-12 chgtol=1e-16
 
 .control
 save req_n0 trim0_3 trim0_4 rst_a
@@ -190,8 +195,8 @@ meas tran spike1 when v(req_n0)=$&half fall=1 from=$&release
 meas tran spike5 when v(req_n0)=$&half fall=5 from=$&release
 let first_count = floor((spike5 - spike1) * 10e6)
 let period_6n_us = (spike5 - spike1) / 4 * 1e6
-let target_distance_pct = (169 - first_count) / first_count * 100
-let code_needed = 44 * first_count / 169 - 28
+let target_distance_pct = (183 - first_count) / first_count * 100
+let code_needed = 44 * first_count / 183 - 28
 echo "first_count = $&first_count"
 echo "period_6n_us = $&period_6n_us"
 echo "target_distance_pct = $&target_distance_pct"

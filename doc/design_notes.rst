@@ -96,8 +96,10 @@ Operating point with several pixels
    With the new pixels most decks of two or more pixels found no operating
    point, and the transient fallback failed too. A shunt of 1 TOhm on every
    node and 500 iterations for the operating point (rshunt=1e12,
-   itl1=500) make every deck converge. The shunt draws about 1 pA from pd
-   and vmem, which is 1% of the 100 pA input. Free-running membranes are
+   itl1=500) made every deck converge. The shunt was thought to draw about
+   1 pA from pd and vmem, but it loads the devices' inner nodes too (see
+   the node shunt note below), and it now sits at 1 POhm. Free-running
+   membranes are
    held by a bench switch for the operating point and let go 10 ns into the
    run, so the operating point never has to solve a firing pixel.
 
@@ -117,30 +119,85 @@ Regeneration latch and the operating point
    threshold.
 
 Extracted membrane wiring
-   The drawn pixel carries about 77 fF of wiring on vmem and 370 fF on pd,
-   mostly the poly ends of the 40 um mirror gates, against the schematic's
-   2 fF and 5 fF estimates. With the overshoot set by the membrane
-   capacitance, the charge of a period rose from 38 fC to about 61 fC at ss
-   on the extracted pixel, which would put the untrimmed rate under its
-   floor. The row's pixel rows therefore still run on the schematic, and
-   the layout key waits for a tighter core layout or a mirror gain set
-   from the extracted charge.
+   The first drawn pixel carried about 77 fF of wiring on vmem, because the
+   vmem track ran the full 230 um of a long channel. A squarer mirror with
+   the membrane's devices and both capacitors at the array's vmem wire cut
+   it to 23 fF. The per-unit switches of the next note raised it to 53 fF,
+   which does not change with the code. pd carries about 430 fF, almost
+   all of it the field poly of the mirror gates over the n-well, which
+   only the unit's size sets.
+
+Firing path wiring
+   In the first drawing the starved node carried 29 fF of wiring, 10 fF
+   of it to vout, and vout 25 fF. The starved node is pulled down by 20 nA,
+   so at 10 nA the membrane passed its threshold by about 70 mV before the
+   kick and the 6 nA period grew from 4.5 to 5.45 us. The core is now one
+   block of two facing rows with its own short tracks, with 7.3 fF on the
+   starved node (1.4 fF to vout), 9 fF on vout and 6.7 fF on kick.
+
+Mirror gain of the drawn pixel
+   With the node shunt fixed and the pixel extracted, the rate at 1 nA and
+   code 16 fell to 32.7 kHz at tt and 32.0 kHz at ss (pixel_rate, no
+   mismatch), near the 31.25 kHz floor, because the charge of a period is
+   49 fC at tt against 39 fC on the schematic. The input now has 20 units
+   instead of 25, for a mid-code gain of 2.2, and the same runs give 40.5,
+   39.5 and 43.0 kHz at tt, ss and ff.
+
+Node shunt on the device's inner nodes
+   The row's decks ran with a 1 TOhm node shunt (rshunt) so that decks of
+   several pixels found an operating point. ngspice puts that shunt on
+   every node, also on the inner nodes of each PSP device, so every mirror
+   gate drew about 1 pA and pd lost about 85 pA at tt on top of the
+   photocurrent. With gmin at its default 1 pS across each junction, the
+   mirror bench at tt (schematic) gave a 100 pA gain of 3.31 against 1.77
+   at 10 nA and an offset of 148 pA, and the photodiode's dark current
+   read 3.9 pA, which was gmin alone. With the shunt and gmin at 1 fS the
+   same deck gives 1.87 against 1.76, an offset of 9 pA and 4 fA of dark
+   current. Every earlier figure at 100 pA carried this error.
+
+Branch wiring on the membrane
+   Each trim branch was one node gathered across the common-centroid array
+   and switched to vmem or to the dump node. A joined branch brought its 22
+   to 34 fF of gathering wire onto the membrane, so the membrane
+   capacitance changed with the code. On the extracted pixel at tt the
+   6 nA rate was 175.9 kHz at code 15, 187.5 kHz at 16 and 186.6 kHz at 17,
+   falling from 16 to 17. Every trim unit now has its own join and dump
+   switch at its drain, and each unit's node carries under 1 fF, so the
+   code-dependent capacitance grows with the joined units. A join alone
+   with the unit left floating when off is not enough: the minimum PMOS
+   leaks 185 pA at zero gate voltage at ff and 70 C, far more than a
+   unit's 4 pA at 100 pA, so the off unit would still feed the membrane.
 
 Transients stopped at the photodiode
-   With this pixel, transients stop on 'timestep too small' at the kit's
-   dpantenna (its dparea junction) in some runs at every corner, most often
-   at 100 pA and at pixel 0 of the whole bench. Gear at reltol 1e-3 with a
-   1 pA current tolerance, trap with 1 pA, a starting guess on pd and a
-   1 pF-scale wire load on pd each cured some runs and not others. The
-   rows whose runs stop are listed as open.
+   With this pixel, transients stopped on 'timestep too small' at the
+   kit's dpantenna (its dparea junction) in some runs at every corner, as
+   a pixel fired. ngspice's diode convergence test compares the change of
+   the diode current, including the companion conductance C/h of its
+   82 fF junction, with abstol. The membrane's edge moves pd by a little
+   through the mirror gates, so each Newton step on pd must shrink with
+   the time step h, and once a step is cut the test cannot be met again.
+   The pixel_lin transients were split into 21 decks (seven currents at
+   tt, ss and ff). Gear and trap at reltol 1e-4 to 5e-3 with abstol 1 fA
+   to 10 pA, and trap with 1000 iterations a time point, each left 2 to 8
+   of them stopped. A charge tolerance of 1e-16 C keeps the steps short as
+   the membrane nears its edge. With it trap and gear at reltol 1e-4
+   stopped none of the 21, at abstol 1 fA or 100 fA, while trap at reltol
+   1e-3 still stopped 2. Trap costs 1.6 times the default run time and
+   gear 2.4 times. Every pixel bench runs with trap, reltol 1e-4, abstol
+   1 fA and chgtol 1e-16.
 
 Free-running pixels in one deck
    A deck with a pixel held just under its threshold found no operating
-   point at ss, and the 100 pA pixel of pixel_edge fired while held when
-   the hold level came from the 10 nA pixel's first spike, because the 10
-   nA pixel passes its threshold by about 20 mV before it fires. The bench
-   now stops at that first spike, sets the slow pixel's hold 25 mV under
-   it and lets it go at 5 us.
+   point at ss, so the 100 pA pixel of pixel_edge is held by a bench
+   switch and let go under its threshold. Its hold level came from the
+   10 nA pixel's first spike, but at 10 nA the membrane passes the
+   threshold by 30 to 70 mV before vout leaves avss, because the starved
+   first stage is slow, and the slow pixel fired while held. The bright
+   pixel now ramps at 1 nA to its first spike, where the overshoot is a
+   few mV, and then steps to 10 nA. The slow pixel's hold is set 20 mV
+   under the bright membrane there and released 300 ns later, since a
+   hold and a release changed at the same instant let the membrane go
+   from its old level.
 
 Reference and selector
 ----------------------
@@ -174,11 +231,24 @@ Logic outputs at zero in the DC point
    lets the asynchronous reset act at the first evaluation, before any
    clock edge.
 
+Dark pixels in the whole bench
+   With pixels 2 to 7 dark and the node shunt at 1 fS, the whole bench's
+   operating point failed at tt and ss, because a pd with no current is
+   left at femtoamps. The transient fallback then started pd0 from its
+   starting guess, near its 6 nA level, and gave a first decision of 23.2
+   us at tt. Pixels 2 to 7 now carry 50 pA and pixel 0 1 pA, the operating
+   point converges, and pd0 starts from dark as after power-up. It has not
+   settled when the 50 us reset ends: its first spike comes 13.6 us after
+   release, its 6 nA period is 5.50 us against 4.58 us settled, and the
+   first decision takes 35.9 us at tt.
+
 Run time of the whole bench
    At reltol 1e-4 the row took 15 Newton iterations a time point, and 3 us
    of it took nearly three minutes. The deck runs at reltol 1e-3, which is
-   ample for figures counted in clock cycles, and takes about 12 minutes at
-   tt for 86 us.
+   ample for figures counted in clock cycles. With the drawn pixel and the
+   1e-16 C charge tolerance it took 19.6 minutes at tt for 86 us with
+   seven lit pixels, so only pixel 1 stays lit to show that the requests of
+   an unselected pixel are ignored.
 
 Logic
 -----

@@ -155,9 +155,9 @@ is listed in ``signoff/pending`` and does not exist yet.
    * - R16
      - The trim range ran out at ff (code 1.5 of 31 for a nominal pixel).
      - high
-     - The charge tracks over the corners and the target count is 169,
-       four 6 nA periods of a settled nominal pixel at code 16 at tt. The
-       whole bench prints code_needed.
+     - The charge tracks over the corners and the target count is 183,
+       four 6 nA periods of a settled nominal drawn pixel at code 16 at
+       tt. The whole bench prints code_needed.
      - whole (code_needed); pd_settling in pending
    * - R17
      - A lone pixel on the bias ran 8 to 12% slow against the row.

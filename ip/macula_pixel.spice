@@ -1,8 +1,9 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
-* mirror input, 25 units
-* 25 input units against 44 at mid code give a gain of 1.76, which the 43 fC charge of a period
-* needs for 24 us at 1 nA, and the larger current a unit raises the diode's drain voltage at 100 pA.
+* mirror input, 20 units
+* 20 input units against 44 at mid code give a gain of 2.2, which the 49 fC charge of a period of
+* the drawn pixel needs for 24 us at 1 nA, and the larger current a unit raises the diode's drain
+* voltage at 100 pA.
 XMin1 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u $ 6 um2 unit, narrow and long to stay under 1 pA at zero gate voltage at ff and 70 C
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
@@ -23,11 +24,6 @@ XMin17 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin18 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin19 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin20 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMin21 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMin22 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMin23 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMin24 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMin25 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 
 * base output, 28 units
 XMbase1 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
@@ -62,56 +58,113 @@ XMbase28 vmem pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 * dump node near the ramp
 XMdump_load avss avss dump avdd sg13_lv_pmos w=0.15u l=10u $ long diode to avss, holds the dump node a threshold up, near the ramp
 
+* trim units
+* Each unit has its own join and dump switch at its drain, so the wiring that gathers a branch
+* across the array never reaches vmem. A branch joined as one node added 22 to 34 fF to the
+* membrane in the drawn pixel, and the rate fell from code 16 to 17.
+
 * trim branch 0, 1 unit
-XMtrim0_1 branch0 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMjoin0 vmem trim0_inv branch0 avdd sg13_lv_pmos w=0.15u l=0.13u $ minimum width for the least drain leakage on vmem
-XMdump0 dump trim0_avdd branch0 avdd sg13_lv_pmos w=0.15u l=0.13u $ same switch as the join, the branch never floats
+XMtrim0_1 branch0_1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin0_1 vmem trim0_inv branch0_1 avdd sg13_lv_pmos w=0.15u l=0.13u $ minimum width for the least drain leakage on vmem
+XMdump0_1 dump trim0_avdd branch0_1 avdd sg13_lv_pmos w=0.15u l=0.13u $ same switch as the join, the unit never floats
 
 * trim branch 1, 2 units
-XMtrim1_1 branch1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim1_2 branch1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMjoin1 vmem trim1_inv branch1 avdd sg13_lv_pmos w=0.15u l=0.13u
-XMdump1 dump trim1_avdd branch1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim1_1 branch1_1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin1_1 vmem trim1_inv branch1_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump1_1 dump trim1_avdd branch1_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim1_2 branch1_2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin1_2 vmem trim1_inv branch1_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump1_2 dump trim1_avdd branch1_2 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 2, 4 units
-XMtrim2_1 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim2_2 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim2_3 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim2_4 branch2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMjoin2 vmem trim2_inv branch2 avdd sg13_lv_pmos w=0.15u l=0.13u
-XMdump2 dump trim2_avdd branch2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim2_1 branch2_1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin2_1 vmem trim2_inv branch2_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump2_1 dump trim2_avdd branch2_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim2_2 branch2_2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin2_2 vmem trim2_inv branch2_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump2_2 dump trim2_avdd branch2_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim2_3 branch2_3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin2_3 vmem trim2_inv branch2_3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump2_3 dump trim2_avdd branch2_3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim2_4 branch2_4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin2_4 vmem trim2_inv branch2_4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump2_4 dump trim2_avdd branch2_4 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 3, 8 units
-XMtrim3_1 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_2 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_3 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_4 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_5 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_6 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_7 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim3_8 branch3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMjoin3 vmem trim3_inv branch3 avdd sg13_lv_pmos w=0.15u l=0.13u
-XMdump3 dump trim3_avdd branch3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_1 branch3_1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_1 vmem trim3_inv branch3_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_1 dump trim3_avdd branch3_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_2 branch3_2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_2 vmem trim3_inv branch3_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_2 dump trim3_avdd branch3_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_3 branch3_3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_3 vmem trim3_inv branch3_3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_3 dump trim3_avdd branch3_3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_4 branch3_4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_4 vmem trim3_inv branch3_4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_4 dump trim3_avdd branch3_4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_5 branch3_5 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_5 vmem trim3_inv branch3_5 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_5 dump trim3_avdd branch3_5 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_6 branch3_6 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_6 vmem trim3_inv branch3_6 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_6 dump trim3_avdd branch3_6 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_7 branch3_7 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_7 vmem trim3_inv branch3_7 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_7 dump trim3_avdd branch3_7 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim3_8 branch3_8 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin3_8 vmem trim3_inv branch3_8 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump3_8 dump trim3_avdd branch3_8 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim branch 4, 16 units
-XMtrim4_1 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_2 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_3 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_4 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_5 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_6 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_7 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_8 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_9 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_10 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_11 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_12 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_13 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_14 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_15 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMtrim4_16 branch4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
-XMjoin4 vmem trim4_inv branch4 avdd sg13_lv_pmos w=0.15u l=0.13u
-XMdump4 dump trim4_avdd branch4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_1 branch4_1 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_1 vmem trim4_inv branch4_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_1 dump trim4_avdd branch4_1 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_2 branch4_2 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_2 vmem trim4_inv branch4_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_2 dump trim4_avdd branch4_2 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_3 branch4_3 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_3 vmem trim4_inv branch4_3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_3 dump trim4_avdd branch4_3 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_4 branch4_4 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_4 vmem trim4_inv branch4_4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_4 dump trim4_avdd branch4_4 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_5 branch4_5 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_5 vmem trim4_inv branch4_5 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_5 dump trim4_avdd branch4_5 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_6 branch4_6 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_6 vmem trim4_inv branch4_6 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_6 dump trim4_avdd branch4_6 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_7 branch4_7 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_7 vmem trim4_inv branch4_7 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_7 dump trim4_avdd branch4_7 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_8 branch4_8 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_8 vmem trim4_inv branch4_8 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_8 dump trim4_avdd branch4_8 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_9 branch4_9 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_9 vmem trim4_inv branch4_9 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_9 dump trim4_avdd branch4_9 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_10 branch4_10 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_10 vmem trim4_inv branch4_10 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_10 dump trim4_avdd branch4_10 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_11 branch4_11 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_11 vmem trim4_inv branch4_11 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_11 dump trim4_avdd branch4_11 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_12 branch4_12 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_12 vmem trim4_inv branch4_12 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_12 dump trim4_avdd branch4_12 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_13 branch4_13 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_13 vmem trim4_inv branch4_13 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_13 dump trim4_avdd branch4_13 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_14 branch4_14 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_14 vmem trim4_inv branch4_14 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_14 dump trim4_avdd branch4_14 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_15 branch4_15 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_15 vmem trim4_inv branch4_15 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_15 dump trim4_avdd branch4_15 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMtrim4_16 branch4_16 pd avdd avdd sg13_lv_pmos w=0.15u l=40u
+XMjoin4_16 vmem trim4_inv branch4_16 avdd sg13_lv_pmos w=0.15u l=0.13u
+XMdump4_16 dump trim4_avdd branch4_16 avdd sg13_lv_pmos w=0.15u l=0.13u
 
 * trim level shift to avdd
 XMtrim_invn0 trim0_inv trim0 avss avss sg13_lv_nmos w=0.15u l=0.13u $ static level, minimum size

@@ -15,45 +15,47 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-The figures below come from the CI run of this revision (`bash .ci/run` on a clean clone, 1439 s and 1513 s on 8 cores in two runs), which runs `signoff run` on both configurations, on the schematic netlists unless stated. The pixel is drawn and extracted in its own configuration, but the row's pixel rows do not run on the extracted pixel yet. The model rows wait for the row model. Both configurations end SIGNOFF OPEN, with every unmet row in signoff/pending, which also says why several transient rows are open: some transients of this pixel stop on a too small timestep at the photodiode model, and a stopped run gives no figure.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. The figures below come from `signoff run signoff/macula.toml` on this circuit and layout (45.8 minutes on 8 cores), unless a row names another run. After that run the benches changed only in their starting states: pixel_rate and pixel_edge hold a membrane at 0.4 of the supply for the operating point, and the whole bench gives pixel 0 1 pA and pixels 2 to 7 50 pA. The runs named for those rows are single-corner runs of the final benches. The model, logic and flow rows are not built. Both configurations end SIGNOFF OPEN, with every unmet row in signoff/pending.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| first_decision_tt, first_decision | at most 35 us | 20.45 us (ss), 18.15 us (ff); the tt run stopped on the photodiode's timestep (18.75 us in an earlier run) | schematic, whole | open |
-| untrimmed_rate | 31.25 to 52.08 kHz | 41.6 to 45.7 kHz (tt, 8 samples), 39.6 to 44.5 kHz (ss, 7 samples), 43.8 to 51.3 kHz (ff, 8 samples) | schematic, pixel_rate | open, not every run gave a value |
-| linearity | at most 5% | 0.37% (tt) and 2.06% (ff) from rates written by runs that later stopped | schematic, pixel_lin | open |
-| request_edge | at most 10 ns | 0.24 ns at ff in CI, 1.95 to 1.97 ns in earlier runs; the ss run stopped | schematic, pixel_edge | open |
-| reset_time | at most 50 ns | 17.0 ns (ff, worse of normal and late), 24.3 ns (tt) and 33.0 ns (ss) after the normal acknowledge in earlier runs | schematic, pixel_edge | open |
-| request_hold | held (1) | 1 at ff | schematic, pixel_edge | open |
-| trim_step_min, trim_step_max | 1% to 3.5% | 2.247 to 2.289% | schematic, trim | met |
-| supply_current | at most 0.6 uA | 0.456 uA | schematic, idle | met |
+| first_decision_tt, first_decision | at most 35 us | 35.85 us (tt) with the final bench, where the operating point converges and pd0 starts dark; 23.15 us (tt) and 26.55 us (ff) in the signoff run, whose operating point converged only through the transient fallback | extracted, whole | missed, pd0 settles too slowly |
+| untrimmed_rate | 31.25 to 52.08 kHz | 37.8 to 43.1 kHz (tt), 36.4 to 42.3 kHz (ss), 40.7 to 46.2 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met (one ss sample failed its operating point with the old hold, and gave 41.9 kHz with the final bench) |
+| linearity | at most 5% | 3.61% (tt), 6.79% (ss), 0.56% (ff) | extracted, pixel_lin | missed at ss |
+| linearity_30p (stretch) | at most 5% | 4.72% (tt) | extracted, pixel_lin30 | met |
+| request_edge | at most 10 ns | 0.31 ns (tt), 0.45 ns (ss), 0.24 ns (ff) | extracted, pixel_edge | met |
+| reset_time | at most 50 ns | 31.6 ns (tt), 41.9 ns (ss), 22.2 ns (ff) | extracted, pixel_edge | met |
+| request_hold | held (1) | 1 (tt, ss, ff) | extracted, pixel_edge | met |
+| trim_step_min, trim_step_max | 1% to 3.5% | 2.256 to 2.275% | extracted, trim | met |
+| supply_current | at most 0.6 uA | 0.463 uA | extracted, idle | met |
 | model, logic and flow rows | | | | not built |
 
-Figures of the pixel printed beside the rows, schematic, pixel_edge at each corner (ff from the CI run, tt and ss from earlier runs of the same deck):
+With the final starting states pd0 starts from dark, as after power-up. Its first spike comes 13.6 us after reset release at tt, and its 6 nA period is still 5.50 us (first count 219 against the target of 183) against 4.58 us for a settled pixel, so the 50 us reset does not settle pd0 on the drawn pixel.
+
+Figures of the pixel beside the rows, extracted pixel, pixel_edge and mirror at single corners with the final solver settings:
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
-| charge of a steady period at 10 nA, q_fc | 36.0 fC | 38.3 fC | 35.1 fC |
-| membrane capacitance | 129.7 fF | 140.5 fF | 128.6 fF |
-| ramp from the post-reset level to firing | 278 mV | 272 mV | 272 mV |
-| kick swing over avdd before ack | | | 1.00 |
-| firing threshold (100 pA ramp) | | | 1040 mV |
-| t_fire at 10 nA (membrane past the threshold to the kick) | | | 151 ns |
-| t_fire at 100 pA (vout leaving avss to the kick) | | | 41.6 ns |
-| t_dead at 10 nA | | | 191 ns |
-| period at 10 nA | 2.75 us | 2.86 us | 2.57 us |
+| charge of a steady period at 10 nA, q_fc | 49.2 fC | 54.0 fC | 43.9 fC |
+| membrane capacitance, cmem_ff | 193 fF | 206 fF | 183 fF |
+| firing threshold (100 pA ramp) | 832 mV | 644 mV | 1042 mV |
+| kick swing over avdd before ack | 1.00 | 1.01 | 1.01 |
+| t_fire at 100 pA (vout leaving avss to the kick) | 354 ns | 534 ns | 76 ns |
+| t_fire at 10 nA (threshold to the kick) | 496 ns | 688 ns | 305 ns |
+| t_dead at 10 nA | 549 ns | 752 ns | 349 ns |
+| mirror gain at 100 pA, 1 nA, 10 nA | 2.31, 2.20, 2.20 | 2.21, 2.20, 2.20 | 3.25, 2.28, 2.20 |
+| 6 nA to 1 nA rate ratio, eight samples | 5.34 to 5.43 | 5.18 to 5.32 | 5.53 to 5.56 |
+| whole bench, first count (target 183) and code needed | 219, 24.7 (184, 16.2 from the fallback start) | | 198, 19.6 (fallback start) |
 
-Empty cells come from runs that stopped before the 100 pA pixel fired. A separate review run (schematic decks with a fine time step) gave thresholds of 829, 639 and 1039 mV, t_fire from vout leaving avss to the kick of 103, 93 and 35 ns at 1 nA, and a reset from ack to the request releasing of 22.9, 29.0 and 17.7 ns at tt, ss and ff. In CI, pixel_rate gave a 6 nA to 1 nA rate ratio of 5.17 to 5.34 at tt (about 1.0% one sigma), and the whole bench counted 185 cycles at ss and 163 at ff over the first four 6 nA periods of pixel 0 (target 169, code needed 20.2 and 14.4), and 182 at tt in an earlier run, because pd0 has not fully settled 50 us after reset.
+The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. t_fire, t_dead, the 100 pA mirror gain at ff and the ratio spread miss the plan's figures and are listed in signoff/pending.
 
-The drawn pixel (layout/macula_pixel.py, doc/macula_pixel_layout.png) measures 254.3 x 56.2 um (macula_pixel.area_um2 = 14280) and passes DRC, LVS and the C-only extraction in the CI run. Its one row, request_edge on the extracted pixel at ss, is open (see signoff/pending). Both planted faults are caught in CI: the MSB branch's swapped steering gates fail trim_step_min, and a mirror unit's drain on the wrong branch fails LVS.
-
-The photodiode is the kit's dpantenna of 10 x 10 um (p+ in n-well). Its model gives a dark current of 2.3, 1.5 and 3.4 pA at tt, ss and ff (mirror bench, 100 pA run), which is the simulator's junction floor rather than a physical reverse current. The dantenna was not used because its model leaks 233 pA at ff and 70 C at every size, from a soft-breakdown branch that does not scale with area.
+The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_pixel.area_um2 = 12025) and passes DRC, LVS and the C-only extraction. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. Both planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min, and a mirror unit's drain on the wrong branch in the drawing alone fails LVS.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (25 input, 28 + 1..16 output) with steered branches, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches |
+| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (20 input, 28 + 1..16 output), each trim unit with its own join and dump switch, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches |
 | macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA in its diode, 104 to 133 nA in a pixel unit over the corners, ten units reset a pixel) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
@@ -147,6 +149,10 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 | pd_settle | pixel, bias, selector | settle_us of pd from dark to 6 nA (design bench, no row) |
 
 Every bench feeds the IP through the kit's photodiode (dpantenna, 10 x 10 um) with a current source across it, drives logic levels through sg13g2_buf_1 on dvdd and loads each request line with the receiver (100 kOhm pull-up, 200 fF, acknowledge 20 ns after the request with 1 ns edges, ack through sg13g2_buf_1). pixel_rate and pixel_edge load vbn_starve and vrefr with the bias units of the row's further pixels (bench/row_load.spice) and pd with the selector's switch and wire loads. The logic's 10 MHz clock is an XSPICE oscillator inside the digital domain, because it drives no analog node.
+
+pd_settle, trim_rate, mirror and reference are design benches. No row uses them, so `signoff run` and CI do not run them, and their figures come from `signoff sim signoff/macula.toml BENCH --corner CORNER`.
+
+The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge tolerance of 1e-16 C, and the whole and idle benches with gear at reltol 1e-3 and the same charge tolerance. Without it the photodiode model's convergence test stopped some transients on a too small timestep as a pixel fired (doc/design_notes.rst). The node shunt and gmin are 1 fS, because at 1 pS the shunt loaded every inner node of the PSP devices and drew about 85 pA from pd at tt.
 
 `make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst.
 
