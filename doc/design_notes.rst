@@ -245,10 +245,10 @@ Dark pixels in the whole bench
 Run time of the whole bench
    At reltol 1e-4 the row took 15 Newton iterations a time point, and 3 us
    of it took nearly three minutes. The deck runs at reltol 1e-3, which is
-   ample for figures counted in clock cycles. With the drawn pixel and the
-   1e-16 C charge tolerance it took 19.6 minutes at tt for 86 us with
-   seven lit pixels, so only pixel 1 stays lit to show that the requests of
-   an unselected pixel are ignored.
+   ample for figures counted in clock cycles. With the 1e-16 C charge
+   tolerance seven lit pixels ran past 20 minutes at tt, so only pixel 1
+   stays lit to show that the requests of an unselected pixel are ignored.
+   The bench then takes about 17 minutes at tt on the drawn pixel.
 
 Logic
 -----
