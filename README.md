@@ -19,7 +19,7 @@ Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extr
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| first_decision_tt, first_decision | at most 35 us | 35.85 us (tt) with the final bench, where the operating point converges and pd0 starts dark; 23.15 us (tt) and 26.55 us (ff) in the signoff run, whose operating point converged only through the transient fallback | extracted, whole | missed, pd0 settles too slowly |
+| first_decision_tt, first_decision | at most 35 us | 35.85 us (tt) and 31.65 us (ss) with the final bench, where the operating point converges and pd0 starts dark; 23.15 us (tt) and 26.55 us (ff) in the signoff run, whose operating point converged only through the transient fallback | extracted, whole | missed, pd0 settles too slowly |
 | untrimmed_rate | 31.25 to 52.08 kHz | 37.8 to 43.1 kHz (tt), 36.4 to 42.3 kHz (ss), 40.7 to 46.2 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met (one ss sample failed its operating point with the old hold, and gave 41.9 kHz with the final bench) |
 | linearity | at most 5% | 3.61% (tt), 6.79% (ss), 0.56% (ff) | extracted, pixel_lin | missed at ss |
 | linearity_30p (stretch) | at most 5% | 4.72% (tt) | extracted, pixel_lin30 | met |
@@ -45,7 +45,7 @@ Figures of the pixel beside the rows, extracted pixel, pixel_edge and mirror at 
 | t_dead at 10 nA | 549 ns | 752 ns | 349 ns |
 | mirror gain at 100 pA, 1 nA, 10 nA | 2.31, 2.20, 2.20 | 2.21, 2.20, 2.20 | 3.25, 2.28, 2.20 |
 | 6 nA to 1 nA rate ratio, eight samples | 5.34 to 5.43 | 5.18 to 5.32 | 5.53 to 5.56 |
-| whole bench, first count (target 183) and code needed | 219, 24.7 (184, 16.2 from the fallback start) | | 198, 19.6 (fallback start) |
+| whole bench, first count (target 183) and code needed | 219, 24.7 (184, 16.2 from the fallback start) | 238, 29.2 | 198, 19.6 (fallback start) |
 
 The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. t_fire, t_dead, the 100 pA mirror gain at ff and the ratio spread miss the plan's figures and are listed in signoff/pending.
 
