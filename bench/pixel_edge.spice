@@ -89,7 +89,7 @@ save dvdd req_bright ack_bright xbright.vmem xbright.vout xbright.kick i(vcfb_se
 
 * the slow membrane waits just under the threshold of the first spike
 stop when v(xbright.vout) > 0.1
-tran 0.5n 60u 0 20n
+tran 0.5n 80u 0 20n
 let last = length(time) - 1
 let supply = v(dvdd)[0]
 set supply = "$&supply"

@@ -197,7 +197,8 @@ Free-running pixels in one deck
    few mV, and then steps to 10 nA. The slow pixel's hold is set 20 mV
    under the bright membrane there and released 300 ns later, since a
    hold and a release changed at the same instant let the membrane go
-   from its old level.
+   from its old level. At ff the bright pixel needs 36 us to reach its
+   first spike from its hold, so the run lasts 80 us.
 
 Reference and selector
 ----------------------
