@@ -15,7 +15,7 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. The figures below come from `signoff run signoff/macula.toml` on this circuit and layout (45.8 minutes on 8 cores), unless a row names another run. After that run the benches changed only in their starting states: pixel_rate and pixel_edge hold a membrane at 0.4 of the supply for the operating point, and the whole bench gives pixel 0 1 pA and pixels 2 to 7 50 pA. The runs named for those rows are single-corner runs of the final benches. The model, logic and flow rows are not built. Both configurations end SIGNOFF OPEN, with every unmet row in signoff/pending.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. The figures below come from `signoff run signoff/macula.toml` on this circuit and layout (45.8 minutes on 8 cores), unless a row names another run. After that run the benches changed only in their starting states: pixel_rate and pixel_edge hold a membrane at 0.4 of the supply for the operating point, and the whole bench gives pixel 0 1 pA and pixels 2 to 7 50 pA. The runs named for those rows are single-corner runs of the final benches. The model, logic and flow rows are not built. The last clean-clone CI run (about 50 minutes on 8 cores) ran on the revision before pixel_edge's run grew from 60 to 80 us. It ended SIGNOFF FAIL for macula, because at ff the bright pixel's fifth spike fell past 60 us and reset_time and request_hold got no value. With 80 us the ff run meets all three rows (single-corner run), and every other unmet row is in signoff/pending. CI has not been repeated on this revision.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
