@@ -14,8 +14,8 @@ Cref iref 0 100f
 
 * photodiodes, pixel 0 dark on the reference, pixel 1 lit at 1 nA and ignored while unselected,
 * the others dim at 50 pA
-* A pd with no current at all is left at femtoamps by the junction model, and the operating point
-* then fails at ss, so pixel 0 carries 1 pA.
+* With every other pd at 1 pA or less the operating point failed at ss, so pixels 2 to 7 carry
+* 50 pA. Pixel 0, the one under calibration, carries 1 pA.
 Xd0 0 pd0 dpantenna w=10u l=10u
 Xd1 0 pd1 dpantenna w=10u l=10u
 Xd2 0 pd2 dpantenna w=10u l=10u

@@ -4,7 +4,7 @@
 * 20 input units against 44 at mid code give a gain of 2.2, which the 49 fC charge of a period of
 * the drawn pixel needs for 24 us at 1 nA, and the larger current a unit raises the diode's drain
 * voltage at 100 pA.
-XMin1 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u $ 6 um2 unit, narrow and long to stay under 1 pA at zero gate voltage at ff and 70 C
+XMin1 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u $ 6 um2 unit, narrow and long for the least current at zero gate voltage, still about 1.7 pA at ff and 70 C
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin4 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
