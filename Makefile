@@ -34,13 +34,27 @@ whole: cosim
 test: test-unit test-logic signoff
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
+# The configurations run side by side, so the drawn pixel's checks use the cores that the row's
+# longest benches leave idle. The first streams its output; the others print theirs when they end.
 signoff: cosim layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@status=0; first=""; others=""; \
+	for config in $(CONFIGS); do \
+		if [ -z "$$first" ]; then first=$$config; continue; fi; \
+		signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		others="$$others $$!:$$config"; \
+	done; \
+	echo "signoff run $$first"; \
+	signoff run $$first -j $(JOBS) || status=1; \
+	for entry in $$others; do \
+		config=$${entry#*:}; \
+		wait $${entry%%:*} || status=1; \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # the drawn pixel from its script; the GDS is built, never committed
 layout:
@@ -75,4 +89,4 @@ clean:
 # CI. It writes doc/crossings.rst, and fails after writing it if any run failed.
 .PHONY: crossings
 crossings:
-	python3 crossings/crossings.py --jobs 2
+	python3 crossings/crossings.py --jobs 4 --minutes 30

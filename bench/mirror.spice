@@ -77,6 +77,18 @@ echo "vsd_in_10n_mv = $&vsd_in_10n_mv"
 echo "vpd_6n_mv = $&vpd_6n_mv"
 echo "vdump_1n_mv = $&vdump_1n_mv"
 echo "idark_pa = $&idark_pa"
+
+* The membrane's current beyond the mirrored photocurrent near the dark: at 5 pA, less the 1 nA
+* gain times 5 pA. It holds the mirror's output at zero gate voltage, every drain and junction on
+* vmem and the input diode's loss of headroom, at the same held mid-ramp level, and is judged
+* against the 10 pA leakage budget. The sweep runs down from 100 pA so that each point starts from
+* the one before. At zero photocurrent the operating point at ss converged only through ngspice's
+* transient fallback, into a state with the bias off, so the sweep stops at 5 pA.
+set gain_1n = "$&gain_1n"
+dc iph 100p 5p -5p
+let last = length(v(avdd)) - 1
+let vmem_dark_pa = (i(vmem)[last] - $gain_1n * 5p) * 1e12
+echo "vmem_dark_pa = $&vmem_dark_pa"
 .endc
 
 .end

@@ -57,7 +57,10 @@ Shold held xpixel.vmem release 0 hold
 save req_n dvdd
 
 * 1 nA, spikes 2 to 4
-tran 20n 150u 0 20n
+* The largest step is 200 ns on the ramps; the edges take their own short steps. Against a run
+* with 5 ns (2 ns at 6 nA) the rates of two mismatch samples at tt moved by under 0.02%, and the
+* run took a quarter of the time.
+tran 20n 150u 0 200n
 let half = v(dvdd)[0] / 2
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=4
@@ -68,7 +71,7 @@ set rate_1n = "$&rate_1n"
 
 * 6 nA, the same sample, spikes 2 to 5
 alter ipd dc = 6n
-tran 5n 30u 0 5n
+tran 5n 30u 0 50n
 let half = v(dvdd)[0] / 2
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=5

@@ -200,6 +200,45 @@ Free-running pixels in one deck
    from its old level. At ff the bright pixel needs 36 us to reach its
    first spike from its hold, so the run lasts 80 us.
 
+Rate-dependent run past the threshold
+   The dead time that bends the rate at 10 nA is mostly the membrane's run
+   past the threshold while the starved first stage answers. In a core
+   harness (the pixel's core from the netlist with the extracted wiring of
+   the drawn pixel as fixed capacitors, 22 nA and 2.2 nA into vmem for
+   10 nA and 1 nA through the mirror, the bias loaded by seven pixels;
+   schematic, no mismatch) the two periods give a dead time of 474, 619
+   and 321 ns at tt, ss and ff, and at tt vout passes 0.3 V with the
+   membrane at 879 mV at 22 nA against 843 mV at 2.2 nA: 36 mV later at
+   the fast ramp, about 316 ns of the tt figure. The stage gives its
+   20 nA only once the membrane is a few nUT past its trip, and the
+   starved node must fall about 0.3 V before the second stage's PMOS
+   conducts against its 20 nA. Two first stages were tried in the harness
+   and set aside:
+
+   - A PMOS diode in series under the input PMOS, as a replica of the
+     second stage's PMOS, holds the starved node about 0.26 V under avdd,
+     so the second stage sits near its trip. The dead time at tt rose to
+     621 ns: vout rose slowly from 0.06 V, and the starved node still had
+     to fall 160 mV before vout reached the kick driver's threshold
+     (46 mV later at 22 nA than at 2.2 nA).
+   - The same with a PMOS on the starved node mirrored into the
+     regeneration pull-down, for a current feedback that engages as the
+     node starts to fall. In the first sizing the second stage crept up
+     to its trip at rest and fired the pixel under the first stage's
+     threshold, and the reset stopped within 30 mV. With each of the five
+     sizings tried the period at 1 nA was 0.83 to 1.14 us at tt, and 7.9
+     and 10.9 us at ss in the two runs at ss that ended.
+
+   A first stage that fires without the run past also loses most of the
+   charge that the run past adds at 1 nA (vout passes 0.3 V with the
+   membrane at 843 mV at 2.2 nA, against a DC trip of 756 mV at tt: about
+   17 fC of the 49 fC), so its charge of a
+   period nears the 24 fC kick and the mirror's mid-code gain must fall
+   from 2.2 to about 1. The first stage, the reset's stop level and the
+   mirror's unit count, and with them the drawing, are to be redesigned
+   together; linearity at ss and the firing and dead-time budgets stay
+   open until then.
+
 Reference and selector
 ----------------------
 
@@ -210,6 +249,18 @@ Off mirror leaking into the pixels
    pA (tt) to 175 pA (ff, 70 C) from each pixel. ref_en now cuts the
    output, and a long, narrow PMOS pulls the line to avdd, so every off
    switch sees a negative gate voltage.
+
+Reference copy high at ff
+   The selector's cascoded copy repeated the bias stack exactly, yet gave
+   6.23 nA at ff and 70 C (+3.8%, reference bench with the extracted
+   pixel). There the reference's gate sits at only 144 mV, so the stack's
+   wide upper device, whose drain is its gate, runs with 5 mV across it,
+   while the copy's upper device is saturated under pd and held its tail
+   at 220 mV against vbn's 139 mV. A wider upper device made it worse
+   (+7.6%), and narrower devices in both places starved the lower device
+   (+5 to +7%). The copy's upper device alone is now 2.2 um wide, which
+   gives -1.2%, -1.2% and +1.5% at tt, ss and ff (scratch runs of the
+   reference bench, and a signoff run at ff).
 
 Switch junction leakage
    The drain of a 1 um wide steering switch leaked 8.6 pA into pd at ff and

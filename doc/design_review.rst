@@ -124,8 +124,10 @@ is listed in ``signoff/pending`` and does not exist yet.
      - The reset source keeps its own source on avss under two switches,
        the node under the top switch rests at avdd, and the first stage is
        boosted during the reset by copies of both halves. The overshoot
-       remains (140 to 150 mV, about 14 fC) but tracks, and the charge is
-       36.0 to 39.1 fC over the corners.
+       remains but tracks: on the extracted pixel the charge of a steady
+       10 nA period is 49.2, 54.0 and 43.9 fC at tt, ss and ff (pixel_edge,
+       extracted pixel), within 12% of tt, of which the run past the
+       threshold is about a third.
      - pixel_edge (q_fc, cmem_ff, ramp_mv); charge_overshoot in pending
    * - R13
      - The acknowledge cut the kick short at ff, and reset_ns was timed to
@@ -139,19 +141,24 @@ is listed in ``signoff/pending`` and does not exist yet.
      - The mirror's input diode left saturation at ff, and the dantenna's
        dark current was 246 pA at 70 C.
      - high
-     - The photodiode is the kit's dpantenna, whose model gives 1.5 to 3.4
-       pA over the corners. The input diode is still at 2.2 UT at 100 pA at
-       ff and 70 C (listed as input_headroom).
-     - mirror, pixel_rate; input_headroom in pending
+     - The photodiode is the kit's dpantenna, whose model gives 4.0, 3.2
+       and 8.5 fA at tt, ss and ff (mirror, idark_pa; the 1.5 to 3.4 pA read
+       earlier was gmin). The input diode is still at 2.4 UT at 100 pA at
+       ff and 70 C, where the mirror gain at 100 pA is 3.25 against 2.20 at
+       10 nA on the extracted pixel.
+     - mirror (rows mirror_gain_spread and vmem_dark), pixel_rate; both
+       rows in pending
    * - R15
      - Firing took 430 to 770 ns and depended on the input.
      - high
      - A current-limited regeneration from vout finishes the fall of the
-       starved node. t_fire from vout leaving avss to the kick is 35 to
-       103 ns, but the membrane passes the 100 pA threshold by about 21 mV
-       at 10 nA.
-     - pixel_edge (t_fire_100p_ns, t_fire_10n_ns, t_dead_ns); firing_time
-       in pending
+       starved node. On the extracted pixel t_fire is 496, 688 and 305 ns
+       at 10 nA and 354, 534 and 76 ns at 100 pA at tt, ss and ff
+       (pixel_edge), because the membrane runs past the threshold while
+       the starved stage answers; two regenerative first stages tried in a
+       core harness are recorded in the design notes.
+     - pixel_edge (rows firing_time_10n, firing_time_100p and dead_time);
+       all three in pending
    * - R16
      - The trim range ran out at ff (code 1.5 of 31 for a nominal pixel).
      - high
@@ -173,7 +180,10 @@ is listed in ``signoff/pending`` and does not exist yet.
      - Only the top switch's 3 um of drain touches vmem. A request waiting
        for its acknowledge at ff lost 1.85 nA through a 0.13 um acknowledge
        switch (P2), which is now 0.5 um long.
-     - pixel_edge; vmem_leakage in pending
+     - mirror (row vmem_dark, the membrane's current beyond the mirrored
+       photocurrent at 5 pA, which nets the reset stack's leakage against
+       the mirror's output near zero gate voltage; 122.7 pA at ff, pending).
+       The reset stack's leakage alone is not measured on the drawn pixel.
    * - R19
      - The untrimmed pixel spread was 4.0%, mostly thresholds.
      - medium
@@ -220,7 +230,8 @@ difference.
      - high
      - Not fixed. The level-shifted input that met the headroom could not
        be simulated in decks of several pixels.
-     - mirror, pixel_lin; input_headroom in pending
+     - mirror (rows mirror_gain_spread and vmem_dark), pixel_lin; both
+       rows in pending
    * - P2
      - While a request waits for its acknowledge at ff and 70 C, vmem
        drains through the off 0.13 um acknowledge switch into the reset
@@ -246,7 +257,8 @@ difference.
      - t_fire is 93 to 103 ns at tt and ss at 1 nA, over the 80 ns aim.
      - medium
      - Not fixed.
-     - pixel_edge; firing_time in pending
+     - pixel_edge (rows firing_time_10n and firing_time_100p); both in
+       pending
    * - P6
      - At ss a latched state exists up to 90 mV under the threshold.
      - low

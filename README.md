@@ -103,7 +103,7 @@ Each request is shorter than a clock period, so its falling edge toggles a flip-
 | receiver | acknowledges each request, which holds until acknowledged |
 | trim, sel, ref_en levels | dvdd, shifted to avdd inside the blocks |
 
-A reset shorter than 50 us after done gives pixel 0 no time to settle from dark, and its first count reads high.
+A reset shorter than 50 us after done gives pixel 0 no time to settle from dark, and its first count reads high. On the drawn pixel even 50 us is short: pd takes 77.9 us at tt to settle within 0.3% from dark (pd_settle, extracted pixel), which is listed as pd_settling in signoff/pending.
 
 No block is self-biased and no amplifier closes a linear loop, so the specification's rows on stability and start-up do not apply. The bias runs from iref, which the chip's bias generator provides.
 
@@ -138,19 +138,19 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 | Bench | Cells | Figures |
 |---|---|---|
 | whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count, period_6n_us and code_needed beside it |
-| pixel_rate | pixel, bias, selector, row loads | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner, with the 6 nA rate and the ratio of the two |
+| pixel_rate | pixel, bias, selector, row loads | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner, with the 6 nA rate and the ratio of the two (ratio_spread) |
 | pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA), rates counted from the second request |
-| pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 1 us late acknowledge), req_held, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead |
+| pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 1 us late acknowledge), req_held, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead (firing_time_10n, firing_time_100p, dead_time, kick_swing) |
 | trim | pixel, bias | step_min_pct, step_max_pct over 32 codes at 6 nA, from operating points |
 | trim_rate | pixel, bias | rate steps at codes 0, 15, 16, 17 and 31 at 6 nA by transient |
-| mirror | pixel, bias, selector | mirror gain at 100 pA, 1 nA and 10 nA and the input diode's drain voltage |
-| reference | bias, selector | current into the selected pd and the diodes' margin over 4 UT |
+| mirror | pixel, bias, selector | mirror gain at 100 pA, 1 nA and 10 nA and their spread (mirror_gain_spread), the membrane's current beyond the mirrored photocurrent at 5 pA (vmem_dark), the input diode's drain voltage |
+| reference | bias, selector, pixel | current into the selected pd (reference_current) and the diodes' smallest margin over 4 UT (diode_margin) |
 | idle | row | iavdd_ua with the after-done levels applied as static inputs, clock stopped |
 | pd_settle | pixel, bias, selector | settle_us of pd from dark to 6 nA (design bench, no row) |
 
 Every bench feeds the IP through the kit's photodiode (dpantenna, 10 x 10 um) with a current source across it, drives logic levels through sg13g2_buf_1 on dvdd and loads each request line with the receiver (100 kOhm pull-up, 200 fF, acknowledge 20 ns after the request with 1 ns edges, ack through sg13g2_buf_1). pixel_rate and pixel_edge load vbn_starve and vrefr with the bias units of the row's further pixels (bench/row_load.spice) and pd with the selector's switch and wire loads. The logic's 10 MHz clock is an XSPICE oscillator inside the digital domain, because it drives no analog node.
 
-pd_settle, trim_rate, mirror and reference are design benches. No row uses them, so `signoff run` and CI do not run them, and their figures come from `signoff sim signoff/macula.toml BENCH --corner CORNER`.
+Besides the specification's rows, signoff/macula.toml holds the pixel's own budgets from its plan, named in parentheses above, so that CI prints and judges those figures at every corner. They are design targets, not limits of the specification, and those missed are in signoff/pending. pd_settle and trim_rate are design benches. No row uses them, so `signoff run` and CI do not run them, and their figures come from `signoff sim signoff/macula.toml BENCH --corner CORNER`.
 
 The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge tolerance of 1e-16 C, and the whole and idle benches with gear at reltol 1e-3 and the same charge tolerance. Without it the photodiode model's convergence test stopped some transients on a too small timestep as a pixel fired (doc/design_notes.rst). The node shunt and gmin are 1 fS, because at 1 pS the shunt loaded every inner node of the PSP devices and drew about 85 pA from pd at tt.
 
