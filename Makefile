@@ -85,6 +85,12 @@ test-unit:
 clean:
 	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
 
+# The untrimmed spread of the 1 nA rate at tt over 32 mismatch seeds, in total and by device group,
+# outside CI. It writes doc/untrimmed_spread.rst, and fails after writing it if any run failed.
+.PHONY: spread
+spread: layout
+	python3 scripts/spread.py --samples 32 --jobs 4
+
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
 # CI. It writes doc/crossings.rst, and fails after writing it if any run failed.
 .PHONY: crossings

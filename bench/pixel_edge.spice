@@ -85,7 +85,7 @@ Shold_bright held_bright xbright.vmem release 0 hold
 .option reltol=1e-4 itl4=100 method=trap abstol=1e-15 chgtol=1e-16
 
 .control
-save dvdd req_bright ack_bright xbright.vmem xbright.vout xbright.kick i(vcfb_sense) req_late ack_late xlate.vmem xlate.vout xlate.kick
+save avdd dvdd req_bright ack_bright xbright.vmem xbright.vout xbright.kick i(vcfb_sense) req_late ack_late xlate.vmem xlate.vout xlate.kick
 
 * the slow membrane waits just under the threshold of the first spike
 stop when v(xbright.vout) > 0.1
@@ -93,6 +93,8 @@ tran 0.5n 80u 0 20n
 let last = length(time) - 1
 let supply = v(dvdd)[0]
 set supply = "$&supply"
+let analog = v(avdd)[0]
+set analog = "$&analog"
 let first_threshold = v(xbright.vmem)[last]
 let start = first_threshold - 0.02
 let first_time = time[last]
@@ -109,9 +111,12 @@ alter vrelease_late dc = 0
 delete all
 resume
 
+* request and acknowledge on dvdd, the pixel's own nodes on avdd
 let half = $supply / 2
 let level90 = $supply * 0.9
 let level10 = $supply * 0.1
+let analog_half = $analog / 2
+let analog10 = $analog * 0.1
 
 * feedback capacitor
 let charge = integ(i(vcfb_sense))
@@ -120,15 +125,15 @@ meas tran q_after find charge at=1.5u
 let cfb = abs(q_after - q_before)
 
 * steady spikes 4 and 5, the third and fourth at 10 nA, after pd has settled
-meas tran kick2 when v(xbright.kick)=$&half rise=4
-meas tran kick3 when v(xbright.kick)=$&half rise=5
-meas tran end3 when v(xbright.kick)=$&half fall=5
+meas tran kick2 when v(xbright.kick)=$&analog_half rise=4
+meas tran kick3 when v(xbright.kick)=$&analog_half rise=5
+meas tran end3 when v(xbright.kick)=$&analog_half fall=5
 meas tran ack3 when v(ack_bright)=$&half rise=5
 let period_10n = (kick3 - kick2) * 1e6
 echo "period_10n_us = $&period_10n"
 
 * static threshold from the 100 pA ramp, the membrane just before vout leaves avss
-meas tran vout_start when v(xlate.vout)=$&level10 rise=1 from=$first_time
+meas tran vout_start when v(xlate.vout)=$&analog10 rise=1 from=$first_time
 let before_vout = vout_start - 2n
 meas tran vthr find v(xlate.vmem) at=$&before_vout
 let vthr_mv = vthr * 1e3
@@ -141,17 +146,17 @@ let fire_10n = (kick3 - cross3) * 1e9
 echo "t_fire_10n_ns = $&fire_10n"
 let dead = (end3 - cross3) * 1e9
 echo "t_dead_ns = $&dead"
-meas tran kick_late when v(xlate.kick)=$&half rise=1 from=$first_time
+meas tran kick_late when v(xlate.kick)=$&analog_half rise=1 from=$first_time
 let fire_100p = (kick_late - vout_start) * 1e9
 echo "t_fire_100p_ns = $&fire_100p"
 
 * kick swing before the acknowledge, and the membrane's step with it
 meas tran ack_late_rise when v(ack_late)=$&half rise=1 from=$first_time
 meas tran kick_peak max v(xlate.kick) from=$&kick_late to=$&ack_late_rise
-let kick_swing = kick_peak / $supply
+let kick_swing = kick_peak / $analog
 echo "kick_swing = $&kick_swing"
 meas tran kick_top max v(xbright.kick) from=$&kick3 to=$&ack3
-let low_kick = 0.1 * $supply
+let low_kick = 0.1 * $analog
 meas tran kick3_start when v(xbright.kick)=$&low_kick rise=5
 let before_kick = kick3_start - 2n
 meas tran vmem_fire find v(xbright.vmem) at=$&before_kick
@@ -189,7 +194,7 @@ let near3 = post3 + 0.005
 meas tran reached3 when v(xbright.vmem)=$&near3 fall=1 from=$&ack3
 let reset_normal = (reached3 - ack3) * 1e9
 echo "reset_normal_ns = $&reset_normal"
-meas tran end_late when v(xlate.kick)=$&half fall=1 from=$first_time
+meas tran end_late when v(xlate.kick)=$&analog_half fall=1 from=$first_time
 let settled_late = end_late + 200n
 meas tran post_late find v(xlate.vmem) at=$&settled_late
 let near_late = post_late + 0.005

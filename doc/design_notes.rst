@@ -200,6 +200,15 @@ Free-running pixels in one deck
    from its old level. At ff the bright pixel needs 36 us to reach its
    first spike from its hold, so the run lasts 80 us.
 
+Kick swing against the logic supply
+   pixel_edge took every threshold from dvdd, the request's supply, also
+   for the kick, vout and the kick's swing, which belong to avdd. At the
+   sign-off corners both supplies are equal, but at the crossing with avdd
+   at 1.08 V and dvdd at 1.32 V the swing read 0.82, and t_fire at 100 pA
+   read 335 ns against 439 ns. The pixel's own nodes are now measured
+   against avdd (kick swing 1.01 there, signoff sim of pixel_edge at
+   tt_a1v08_d1v32_27c).
+
 Rate-dependent run past the threshold
    The dead time that bends the rate at 10 nA is mostly the membrane's run
    past the threshold while the starved first stage answers. In a core
@@ -250,17 +259,31 @@ Off mirror leaking into the pixels
    output, and a long, narrow PMOS pulls the line to avdd, so every off
    switch sees a negative gate voltage.
 
+pd settling from dark
+   On the drawn pixel pd carries the gates of 79 mirror units and about
+   430 fF of wiring, so from dark it takes 79.1 us at tt to bring the
+   current into it within 0.3% of its final value (pd_settle, extracted
+   pixel), against the 50 us reset that pixel 0 has and the 48 us SETTLE
+   of the others. Smaller units would settle faster but raise both the
+   mismatch and the output at zero gate voltage of vmem_dark, and a
+   boosted reference at selection needs a control line from the logic.
+   Not fixed; SETTLE and the reset rule are to be set with the row model.
+
 Reference copy high at ff
-   The selector's cascoded copy repeated the bias stack exactly, yet gave
+   The selector's cascoded copy repeats the bias stack exactly, yet gives
    6.23 nA at ff and 70 C (+3.8%, reference bench with the extracted
    pixel). There the reference's gate sits at only 144 mV, so the stack's
    wide upper device, whose drain is its gate, runs with 5 mV across it,
-   while the copy's upper device is saturated under pd and held its tail
-   at 220 mV against vbn's 139 mV. A wider upper device made it worse
-   (+7.6%), and narrower devices in both places starved the lower device
-   (+5 to +7%). The copy's upper device alone is now 2.2 um wide, which
-   gives -1.2%, -1.2% and +1.5% at tt, ss and ff (scratch runs of the
-   reference bench, and a signoff run at ff).
+   while the copy's upper device is saturated under pd and holds its tail
+   at 220 mV against vbn's 139 mV. Three changes were tried. A wider upper
+   device made it worse (+7.6%), and narrower devices in both places
+   starved the lower device (+5 to +7%). The copy's upper device alone at
+   2.2 um gave -1.2%, -1.2% and +1.5% at tt, ss and ff (scratch runs of
+   the reference bench and a signoff run at ff), but with it the whole
+   row's operating point at ss kept iterating between the analog part and
+   the logic (more than 40 passes of gmin stepping against 3, in a plain
+   run of the whole bench's deck beside one with the old copy), so the
+   exact copy was restored. The reference at ff stays open.
 
 Switch junction leakage
    The drain of a 1 um wide steering switch leaked 8.6 pA into pd at ff and

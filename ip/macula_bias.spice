@@ -5,7 +5,7 @@
 * lower one 4.5 UT or more of drain voltage at every corner (139 mV at ff and 70 C), where a plain
 * diode of this current sits at 50 mV. vcn is the iref node itself and is tied to it by the parent, so
 * nothing inside uses the port. vbn brings out the lower drain and carries no current.
-XMrefcas iref iref vbn avss sg13_lv_nmos w=10u l=1u $ copied in macula_refsel with a narrower upper device
+XMrefcas iref iref vbn avss sg13_lv_nmos w=10u l=1u $ same pair in macula_refsel
 XMref vbn iref avss avss sg13_lv_nmos w=0.15u l=40u $ long and narrow for a high gate voltage at little current
 XCiref iref avss cparasitic c=2f
 

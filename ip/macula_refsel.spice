@@ -7,13 +7,11 @@ XMen2p ref_en_on ref_en_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMen2n ref_en_on ref_en_b avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * cascoded 1:1 copy of iref
-* Both gates sit on vcn, the iref node. At ff and 70 C the stack's wide upper device runs with
-* 5 mV across it, so an exact copy saturated here held its tail 80 mV over vbn and the copy ran
-* 3.8% high. A narrower upper device holds the tail 14 mV over vbn at ff and 43 mV under it at tt,
-* and keeps the copy within 1.5% at tt, ss and ff. The output needs about 0.2 V, well under pd at
-* 6 nA. vbn is not used.
+* Both gates sit on vcn, the iref node, so the pair repeats the bias stack's self-cascode. At ff and
+* 70 C the stack's upper device runs with 5 mV across it while this one is saturated, so the copy
+* reads 3.8% high there. The output needs about 0.2 V, well under pd at 6 nA. vbn is not used.
 XMtail tail vcn avss avss sg13_lv_nmos w=0.15u l=40u ng=1 $ the bias stack's lower device exactly
-XMcasc mirror_out vcn tail avss sg13_lv_nmos w=2.2u l=1u ng=1 $ 1.2% low at tt and ss, 1.5% high at ff
+XMcasc mirror_out vcn tail avss sg13_lv_nmos w=10u l=1u ng=1 $ the bias stack's upper device exactly
 
 * output enable
 * After done the shared line is pulled up to avdd, so every steering switch sees a negative gate voltage.

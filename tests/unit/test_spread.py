@@ -349,14 +349,27 @@ class Document(unittest.TestCase):
                    for name in names}
         results["core"][2] = "no ratio_6n_1n"
         with tempfile.TemporaryDirectory() as folder, mock.patch.object(spread, "ROOT", folder):
-            spread.write_doc(2, {"kind": "extracted"}, names, results, {"pixel": 251})
+            spread.write_doc(2, 2, {"kind": "extracted"}, names, results, {"pixel": 251})
             with open(os.path.join(folder, spread.DOC)) as handle:
                 text = handle.read()
         self.assertIn("1 run failed", text)
         self.assertIn("- core, seed 2: no ratio_6n_1n", text)
         self.assertRegex(text, r"\ncore +1 of 2 +none")
         self.assertRegex(text, r"\n2 +43.000 +43.000 +43.000 +failed +43.000\n")
-        self.assertIn("pixel is its extracted netlist", text)
+        self.assertIn("pixel is its extracted netlist", " ".join(text.split()))
+
+    def test_device_groups_over_fewer_seeds_are_said(self):
+        names = ["all"] + list(spread.GROUPS)
+        results = {name: {seed: {"rate_khz": 40.0 + seed, "ratio_6n_1n": 5.3} for seed in (1, 2, 3)}
+                   for name in names}
+        for name in ("mirror", "core", "bias"):
+            del results[name][3]
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(spread, "ROOT", folder):
+            spread.write_doc(3, 2, {"kind": "extracted"}, names, results, {"pixel": 251})
+            with open(os.path.join(folder, spread.DOC)) as handle:
+                text = handle.read()
+        self.assertIn("mirror, core, bias ran over seeds 1 to 2 only", " ".join(text.split()))
+        self.assertRegex(text, r"\n3 +43.000 +43.000 +not run +not run +not run\n")
 
 
 if __name__ == "__main__":

@@ -103,7 +103,7 @@ Each request is shorter than a clock period, so its falling edge toggles a flip-
 | receiver | acknowledges each request, which holds until acknowledged |
 | trim, sel, ref_en levels | dvdd, shifted to avdd inside the blocks |
 
-A reset shorter than 50 us after done gives pixel 0 no time to settle from dark, and its first count reads high. On the drawn pixel even 50 us is short: pd takes 77.9 us at tt to settle within 0.3% from dark (pd_settle, extracted pixel), which is listed as pd_settling in signoff/pending.
+A reset shorter than 50 us after done gives pixel 0 no time to settle from dark, and its first count reads high. On the drawn pixel even 50 us is short: pd takes 79.1 us at tt to settle within 0.3% from dark (pd_settle, extracted pixel), which is listed as pd_settling in signoff/pending.
 
 No block is self-biased and no amplifier closes a linear loop, so the specification's rows on stability and start-up do not apply. The bias runs from iref, which the chip's bias generator provides.
 
@@ -154,6 +154,6 @@ Besides the specification's rows, signoff/macula.toml holds the pixel's own budg
 
 The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge tolerance of 1e-16 C, and the whole and idle benches with gear at reltol 1e-3 and the same charge tolerance. Without it the photodiode model's convergence test stopped some transients on a too small timestep as a pixel fired (doc/design_notes.rst). The node shunt and gmin are 1 fS, because at 1 pS the shunt loaded every inner node of the PSP devices and drew about 85 pA from pd at tt.
 
-`make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst.
+`make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst. `make spread` runs pixel_rate at tt over 32 mismatch seeds, in total and with mismatch on one group of devices at a time, and writes doc/untrimmed_spread.rst (about 2.5 hours on 4 cores). The recorded page ran the mirror, core and bias groups over 8 seeds only; without the bias the untrimmed spread is 3.26% one sigma against the 2.5% aim.
 
 Open rows and parts that are not built yet are listed in signoff/pending, which CI prints.
