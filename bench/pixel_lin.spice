@@ -15,15 +15,13 @@ macula-trim pixel rate against photocurrent at mid code
 save req_n dvdd
 compose currents values 100p 215.4p 464.2p 1n 2.154n 4.642n 10n
 echo # currents $&currents > lin.dat
-* The largest step is a 400th of each run. Against a 4000th it moved the rates by under 0.03%
-* and the figure by 0.01 points at ss, in three quarters of the time.
 let index = 0
 while index < length(currents)
   let current = currents[index]
   alter ipd dc = $&current
   let periods = 1 + 2 * (current ge 1n)
   let stop = (periods + 2.5) * 40f / current + 2u
-  let step = stop / 400
+  let step = stop / 4000
   tran $&step $&stop 0 $&step
   let half = v(dvdd)[0] / 2
   let last = periods + 2

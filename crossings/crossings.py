@@ -10,6 +10,10 @@ import threading
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import pages  # noqa: E402
+
 CONFIG = "crossings/crossings.toml"
 WORK = "build/crossings"
 DOC = "doc/crossings.rst"
@@ -168,16 +172,6 @@ def list_table(title, widths, header, rows):
     return lines + [""]
 
 
-def simple_table(header, rows):
-    widths = [max(len(str(entry[column])) for entry in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(entry):
-        return "  ".join(str(value).ljust(width) for value, width in zip(entry, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(entry) for entry in rows] + [rule, ""]
-
-
 def describe(corner):
     passives = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
     parts = passives.pop() if len(passives) == 1 else ", ".join(
@@ -187,13 +181,10 @@ def describe(corner):
 
 
 def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "ip", "bench"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+    found = pages.revision(ROOT, ["ip", "bench"])
+    if found is None:
         return "netlists of an unknown revision"
+    commit, changed = found
     return f"netlists of commit {commit}" + (" with local changes in ip/ or bench/" if changed else "")
 
 
@@ -221,7 +212,7 @@ def write_doc(cases, extra, records, benches):
         "-----",
         "",
     ]
-    lines += simple_table(["Case", "Process", "avdd (V)", "dvdd (V)", "Temperature (C)", "Passives"],
+    lines += pages.simple_table(["Case", "Process", "avdd (V)", "dvdd (V)", "Temperature (C)", "Passives"],
                           [describe(corner) for corner in cases + extra])
     lines += [
         f"Every case runs {', '.join(benches[:-1])} and {benches[-1]}. pixel_rate runs one sample at nominal, without",

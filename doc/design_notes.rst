@@ -325,6 +325,16 @@ Run time of the whole bench
    stays lit to show that the requests of an unselected pixel are ignored.
    The bench then takes about 17 minutes at tt on the drawn pixel.
 
+Largest step of the linearity runs
+   A largest step of a 400th of each run instead of a 4000th moved the
+   rates by under 0.03% and the figure by 0.01 points at ss, in three
+   quarters of the time. In CI at ff, though, the rates from 464 pA to
+   4.6 nA came out 1.4 to 2.1% above those of a run with the 4000th on an
+   earlier extraction of the same pixel, where pixel_rate differs by only
+   -0.3%, and the figure rose from 0.56% to 1.78%; pixel_lin30 stopped at
+   its first time point at tt. Both benches keep the 4000th. pixel_rate's
+   200 ns step matched a 5 ns run within 0.02% at tt.
+
 Logic
 -----
 

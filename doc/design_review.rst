@@ -187,9 +187,11 @@ is listed in ``signoff/pending`` and does not exist yet.
    * - R19
      - The untrimmed pixel spread was 4.0%, mostly thresholds.
      - medium
-     - The thresholds no longer set the charge. The 32-sample record is not
-       built yet.
-     - pixel_rate samples; untrimmed_spread_record in pending
+     - The thresholds no longer set the charge. Over 32 seeds at tt the
+       spread without the bias is 3.26% one sigma on the extracted pixel,
+       and over 8 seeds the firing core alone gives 2.81%, the mirror 0.95%
+       and the bias 0.99% (make spread, doc/untrimmed_spread.rst).
+     - make spread; untrimmed_pixel_spread in pending
    * - R20
      - Benches overstated or missed: the trim steps from operating
        points, a threshold from a transient fallback, an ideal ack bridge,

@@ -12,6 +12,8 @@ import sys
 import textwrap
 import threading
 
+import pages
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/macula.toml"
 BENCH = "pixel_rate"
@@ -419,13 +421,10 @@ def run_groups(tasks, jobs, minutes):
 # document
 
 def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--", "ip", "bench",
-                                  "layout"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+    found = pages.revision(ROOT, ["ip", "bench", "layout"])
+    if found is None:
         return "an unknown commit"
+    commit, changed = found
     return f"commit {commit}" + (" with local changes in ip/, bench/ or layout/" if changed else "")
 
 
@@ -434,16 +433,6 @@ def netlist_kind(cells):
         if line.lower().startswith(f"* {PIXEL},"):
             return "extracted" if "extracted" in line.lower() else "schematic"
     return "unknown"
-
-
-def simple_table(header, rows):
-    widths = [max(len(str(entry[column])) for entry in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(entry):
-        return "  ".join(str(value).ljust(width) for value, width in zip(entry, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(entry) for entry in rows] + [rule, ""]
 
 
 def aim_sentence(summary):
@@ -501,7 +490,7 @@ def write_doc(samples, device_samples, state, names, results, counts):
         others = [name for name in names if name not in ("all", "pixel")]
         lines += paragraph(f"The groups {', '.join(others)} ran over seeds 1 to {device_samples} only, to",
                            "save run time.")
-    lines += simple_table(["Group", "Devices", "Mismatch on"],
+    lines += pages.simple_table(["Group", "Devices", "Mismatch on"],
                           [[name, str(counts.get(name, "every" if name == "all" else "none")), ABOUT[name]]
                            for name in names])
     lines += paragraph(
@@ -527,7 +516,7 @@ def write_doc(samples, device_samples, state, names, results, counts):
                          f"{summary['range_pct']:.2f}", f"{summary['ratio_sigma_pct']:.3f}"])
         else:
             rows.append([name, runs, "none", "none", "none", "none"])
-    lines += simple_table(["Group", "Runs", "Mean (kHz)", "Sigma/mean (%)", "Range/mean (%)",
+    lines += pages.simple_table(["Group", "Runs", "Mean (kHz)", "Sigma/mean (%)", "Range/mean (%)",
                            "Ratio sigma/mean (%)"], rows)
     lines += paragraph(
         "Sigma is the sample standard deviation over the seeds, and the range is the largest rate less",
@@ -554,7 +543,7 @@ def write_doc(samples, device_samples, state, names, results, counts):
             return "not run"
         return f"{outcome['rate_khz']:.3f}" if isinstance(outcome, dict) else "failed"
 
-    lines += simple_table(["Seed"] + list(names), [[str(seed)] + [cell(name, seed) for name in names]
+    lines += pages.simple_table(["Seed"] + list(names), [[str(seed)] + [cell(name, seed) for name in names]
                                                    for seed in range(1, samples + 1)])
     os.makedirs(os.path.dirname(os.path.join(ROOT, DOC)), exist_ok=True)
     with open(os.path.join(ROOT, DOC), "w") as handle:
