@@ -152,8 +152,8 @@ is listed in ``signoff/pending`` and does not exist yet.
      - Firing took 430 to 770 ns and depended on the input.
      - high
      - A current-limited regeneration from vout finishes the fall of the
-       starved node. On the extracted pixel t_fire is 496, 688 and 305 ns
-       at 10 nA and 354, 534 and 76 ns at 100 pA at tt, ss and ff
+       starved node. On the extracted pixel t_fire is 496, 688 and 306 ns
+       at 10 nA and 356, 534 and 76 ns at 100 pA at tt, ss and ff
        (pixel_edge), because the membrane runs past the threshold while
        the starved stage answers; two regenerative first stages tried in a
        core harness are recorded in the design notes.

@@ -15,39 +15,47 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. The figures below come from `signoff run signoff/macula.toml` on this circuit and layout (45.8 minutes on 8 cores), unless a row names another run. After that run the benches changed only in their starting states: pixel_rate and pixel_edge hold a membrane at 0.4 of the supply for the operating point, and the whole bench gives pixel 0 1 pA and pixels 2 to 7 50 pA. The runs named for those rows are single-corner runs of the final benches. The model, logic and flow rows are not built. The last clean-clone CI run (about 50 minutes on 8 cores) ran on the revision before pixel_edge's run grew from 60 to 80 us. It ended SIGNOFF FAIL for macula, because at ff the bright pixel's fifth spike fell past 60 us and reset_time and request_hold got no value. With 80 us the ff run meets all three rows (single-corner run), and every other unmet row is in signoff/pending. CI has not been repeated on this revision.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. The figures below come from the clean-clone CI run on commit 3034469 (`bash .ci/run`, 2361 s on 8 cores), which ended SIGNOFF OPEN for macula and SIGNOFF PASS for macula_pixel, unless a row names another run. The model, logic and flow rows are not built.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| first_decision_tt, first_decision | at most 35 us | 35.85 us (tt) and 31.65 us (ss) with the final bench, where the operating point converges and pd0 starts dark; 23.15 us (tt) and 26.55 us (ff) in the signoff run, whose operating point converged only through the transient fallback | extracted, whole | missed, pd0 settles too slowly |
-| untrimmed_rate | 31.25 to 52.08 kHz | 37.8 to 43.1 kHz (tt), 36.4 to 42.3 kHz (ss), 40.7 to 46.2 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met (one ss sample failed its operating point with the old hold, and gave 41.9 kHz with the final bench) |
+| first_decision_tt, first_decision | at most 35 us | 35.85 us (tt), 31.65 us (ss), 26.35 us (ff) | extracted, whole | missed at tt, pd0 settles too slowly |
+| untrimmed_rate | 31.25 to 52.08 kHz | 37.7 to 43.0 kHz (tt), 36.3 to 42.1 kHz (ss), 40.6 to 46.1 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met |
 | linearity | at most 5% | 3.61% (tt), 6.79% (ss), 0.56% (ff) | extracted, pixel_lin | missed at ss |
 | linearity_30p (stretch) | at most 5% | 4.72% (tt) | extracted, pixel_lin30 | met |
-| request_edge | at most 10 ns | 0.31 ns (tt), 0.45 ns (ss), 0.24 ns (ff) | extracted, pixel_edge | met |
+| request_edge | at most 10 ns | 0.45 ns (ss; 0.31 ns at tt and 0.24 ns at ff) | extracted, pixel_edge | met |
 | reset_time | at most 50 ns | 31.6 ns (tt), 41.9 ns (ss), 22.2 ns (ff) | extracted, pixel_edge | met |
 | request_hold | held (1) | 1 (tt, ss, ff) | extracted, pixel_edge | met |
 | trim_step_min, trim_step_max | 1% to 3.5% | 2.256 to 2.275% | extracted, trim | met |
 | supply_current | at most 0.6 uA | 0.463 uA | extracted, idle | met |
 | model, logic and flow rows | | | | not built |
 
-With the final starting states pd0 starts from dark, as after power-up. Its first spike comes 13.6 us after reset release at tt, and its 6 nA period is still 5.50 us (first count 219 against the target of 183) against 4.58 us for a settled pixel, so the 50 us reset does not settle pd0 on the drawn pixel.
+The project's own budget rows, from the pixel's plan:
 
-Figures of the pixel beside the rows, extracted pixel, pixel_edge and mirror at single corners with the final solver settings:
+| Row | Budget | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Status |
+|---|---|---|---|---|---|
+| firing_time_10n, threshold to the kick at 10 nA | at most 80 ns | 496 ns | 688 ns | 306 ns | missed |
+| firing_time_100p, vout leaving avss to the kick | at most 80 ns | 356 ns | 534 ns | 76 ns | missed at tt and ss |
+| dead_time at 10 nA | at most 150 ns | 550 ns | 752 ns | 350 ns | missed |
+| kick_swing over avdd before ack | at least 0.95 | 1.00 | 1.01 | 1.01 | met |
+| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.63% (5.34 to 5.43) | 1.14% (5.18 to 5.35) | 0.27% (5.52 to 5.56) | missed at tt and ss |
+| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 5.3% (2.31, 2.20, 2.20) | 0.53% (2.21, 2.20, 2.20) | 40.8% (3.25, 2.28, 2.20) | missed at tt and ff |
+| vmem_dark, membrane current beyond the mirrored 5 pA | within 10 pA | 15.1 pA | 3.4 pA | 122.7 pA | missed at tt and ff |
+| reference_current into the selected pd | within 3% | +0.29% | +0.16% | +3.77% (its operating point converged only through the transient fallback) | missed at ff |
+| diode_margin over 4 UT | at least 0 | 80.7 mV | 94.4 mV | 20.9 mV | met |
+
+With the final starting states pd0 starts from dark, as after power-up. From dark pd takes 79.1 us at tt to settle within 0.3% (pd_settle, extracted pixel), so after the 50 us reset pixel 0's first spike comes 13.6 us after release at tt, and its 6 nA period is 5.50 us (first count 219 against the target of 183) against 4.58 us for a settled pixel.
+
+Further figures of the pixel, from the same CI run (pixel_edge, whole):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
 | charge of a steady period at 10 nA, q_fc | 49.2 fC | 54.0 fC | 43.9 fC |
 | membrane capacitance, cmem_ff | 193 fF | 206 fF | 183 fF |
-| firing threshold (100 pA ramp) | 832 mV | 644 mV | 1042 mV |
-| kick swing over avdd before ack | 1.00 | 1.01 | 1.01 |
-| t_fire at 100 pA (vout leaving avss to the kick) | 354 ns | 534 ns | 76 ns |
-| t_fire at 10 nA (threshold to the kick) | 496 ns | 688 ns | 305 ns |
-| t_dead at 10 nA | 549 ns | 752 ns | 349 ns |
-| mirror gain at 100 pA, 1 nA, 10 nA | 2.31, 2.20, 2.20 | 2.21, 2.20, 2.20 | 3.25, 2.28, 2.20 |
-| 6 nA to 1 nA rate ratio, eight samples | 5.34 to 5.43 | 5.18 to 5.32 | 5.53 to 5.56 |
-| whole bench, first count (target 183) and code needed | 219, 24.7 (184, 16.2 from the fallback start) | 238, 29.2 | 198, 19.6 (fallback start) |
+| firing threshold (100 pA ramp) | 832 mV | 644 mV | 1041 mV |
+| whole bench, first count (target 183) and code needed | 219, 24.7 | 238, 29.2 | 198, 19.6 |
 
-The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. t_fire, t_dead, the 100 pA mirror gain at ff and the ratio spread miss the plan's figures and are listed in signoff/pending.
+The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. The untrimmed spread at tt over 32 seeds is 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst). `make crossings` on the drawn pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
 
 The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_pixel.area_um2 = 12025) and passes DRC, LVS and the C-only extraction. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. Both planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min, and a mirror unit's drain on the wrong branch in the drawing alone fails LVS.
 
