@@ -3,6 +3,8 @@ LOGIC_DIR := build/logic
 COSIM_LIB := $(COSIM_DIR)/macula_cal_cosim.so
 CAL_RTL   := rtl/macula_cal.sv
 COSIM_RTL := rtl/macula_cal_cosim.sv $(CAL_RTL)
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_V    := $(KIT_CELLS)/sg13g2_udp.v $(KIT_CELLS)/sg13g2_stdcell.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS      ?= 8
 
@@ -16,13 +18,16 @@ cosim: $(COSIM_LIB)
 # before any clock edge, as it does in silicon. vlnggen names its library after
 # a .v argument, refuses to run beside an old inputs.h and writes into the
 # current directory, so it runs in an empty directory and the library is
-# renamed. The grep fails the build if Verilator
+# renamed. The kit's cell models reach Verilator through a command file, so
+# that no .v argument renames the library, and their specify blocks are
+# ignored. The grep fails the build if Verilator
 # ever emits the two output vectors in another order.
 $(COSIM_LIB): $(COSIM_RTL) Makefile
 	rm -rf $(COSIM_DIR)/vlnggen
 	mkdir -p $(COSIM_DIR)/vlnggen
-	cd $(COSIM_DIR)/vlnggen && ngspice vlnggen -- --x-initial-edge --top-module macula_cal_cosim \
-		$(abspath $(COSIM_RTL)) > ../vlnggen.log 2>&1
+	printf '%s\n' $(CELL_V) > $(COSIM_DIR)/kit_cells.f
+	cd $(COSIM_DIR)/vlnggen && ngspice vlnggen -- --x-initial-edge -Wno-SPECIFYIGN --top-module macula_cal_cosim \
+		$(abspath $(COSIM_RTL)) -f $(abspath $(COSIM_DIR)/kit_cells.f) > ../vlnggen.log 2>&1
 	tr -d '\n' < $(COSIM_DIR)/vlnggen/_obj_dir/outputs.h \
 		| grep -q 'VL_DATA(,d_out_upper,24,0)VL_DATA(,d_out_lower,24,0)'
 	mv $(COSIM_DIR)/vlnggen/.so $@
@@ -67,7 +72,8 @@ test-logic: $(LOGIC_DIR)/macula_cal_tb.log $(COSIM_DIR)/macula_cal_cosim.log
 
 $(LOGIC_DIR)/macula_cal_tb.log: $(CAL_RTL) tests/logic/macula_cal_tb.sv
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -o $(LOGIC_DIR)/macula_cal_tb.vvp $^
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/macula_cal_tb.vvp $^ $(CELL_V) > $(LOGIC_DIR)/macula_cal_tb.compile 2>&1 \
+		|| { cat $(LOGIC_DIR)/macula_cal_tb.compile; exit 1; }
 	vvp -n $(LOGIC_DIR)/macula_cal_tb.vvp > $@.run
 	cat $@.run
 	grep -q ' passed, 0 failed$$' $@.run

@@ -1,7 +1,13 @@
 `timescale 1ns / 1ps
 
+// The watchdog ends a trial that sees no spike for WATCHDOG cycles. The longest legitimate period
+// is a 6 nA period at code 0 at ss: 5.0 us at code 16 scaled by 44/28 is 7.9 us, an unsettled pd
+// adds 19% (first count 238 against 200 settled at ss) and mismatch 8% (slowest of the untrimmed
+// samples at ss), so 10.1 us or 101 cycles. 400 cycles is about four times that, and a dead
+// pixel's five trials cost 200 us against about 115 us of measurement for a live pixel at tt.
 module macula_cal #(
-    parameter int SETTLE = 480
+    parameter int SETTLE   = 480,
+    parameter int WATCHDOG = 400
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,7 +26,13 @@ module macula_cal #(
         FINISHED
     } state_t;
 
+    localparam int SETTLE_WIDTH = $clog2(SETTLE + 1);
+    localparam int QUIET_WIDTH  = $clog2(WATCHDOG + 1);
+    localparam logic [SETTLE_WIDTH - 1:0] SETTLE_LAST = SETTLE_WIDTH'(SETTLE - 1);
+    localparam logic [QUIET_WIDTH - 1:0]  QUIET_LAST  = QUIET_WIDTH'(WATCHDOG - 1);
+
     state_t      state;
+    logic        gclk;
     logic [1:0]  reset_sync;
     logic        run_n;
     logic [7:0]  toggle;
@@ -33,20 +45,19 @@ module macula_cal #(
     logic [1:0]  periods;
     logic [11:0] cycles;
     logic [11:0] cycles_next;
-    logic [11:0] quiet;
-    logic        timeout;
     logic [12:0] half_code;
     logic [12:0] threshold;
+    logic        timeout;
     logic        measuring;
     logic        keep;
     logic        decide;
 
-    localparam int SETTLE_WIDTH = $clog2(SETTLE + 1);
-    localparam logic [SETTLE_WIDTH - 1:0] SETTLE_LAST = SETTLE_WIDTH'(SETTLE - 1);
-
     logic [SETTLE_WIDTH - 1:0] settle_count;
+    logic [QUIET_WIDTH - 1:0]  quiet;
 
     // reset release
+    // The synchroniser runs on the free clock, so that a reset held from power-up is released
+    // without depending on the gated clock.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             reset_sync <= 2'b00;
@@ -55,14 +66,22 @@ module macula_cal #(
 
     assign run_n = reset_sync[1];
 
+    // clock gate
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gclk),
+        .CLK  (clk),
+        .GATE (!done)
+    );
+
     // request capture
-    // Each request is shorter than a clock period, so its own falling edge
-    // toggles a flip-flop that the clock domain then samples.
+    // Each request is shorter than a clock period, so its own falling edge toggles a flip-flop
+    // that the clock domain then samples. The toggles clear with run_n rather than rst_n, because
+    // run_n falls at the first clock edge of a reset held from power-up, where rst_n has no edge.
     for (genvar i = 0; i < 8; i++) begin : capture
         logic flip;
 
-        always_ff @(negedge req_n[i] or negedge rst_n)
-            if (!rst_n)
+        always_ff @(negedge req_n[i] or negedge run_n)
+            if (!run_n)
                 flip <= 1'b0;
             else
                 flip <= ~flip;
@@ -71,7 +90,7 @@ module macula_cal #(
     end
 
     // synchroniser and edge detect
-    always_ff @(posedge clk or negedge run_n)
+    always_ff @(posedge gclk or negedge run_n)
         if (!run_n) begin
             toggle_meta <= '0;
             toggle_sync <= '0;
@@ -85,9 +104,9 @@ module macula_cal #(
     assign spike = toggle_sync[pixel] ^ toggle_last[pixel];
 
     // decision
-    // Half a code is target/88 rounded to the nearest count, 2 at a target of 160.
+    // Half a code is target/88 rounded to the nearest count, 2 at a target of 183.
     assign cycles_next = (cycles == '1) ? cycles : cycles + 12'd1;
-    assign timeout     = (quiet == '1);
+    assign timeout     = (quiet == QUIET_LAST);
     assign half_code   = ({1'b0, target} + 13'd44) / 13'd88;
     assign threshold   = {1'b0, target} - half_code;
     assign measuring   = (state == DISCARD) || (state == MEASURE);
@@ -96,7 +115,7 @@ module macula_cal #(
 
     // sequencer
     // Pixel 0 settles while reset is held, so its first trial starts at once.
-    always_ff @(posedge clk or negedge run_n)
+    always_ff @(posedge gclk or negedge run_n)
         if (!run_n) begin
             state        <= DISCARD;
             pixel        <= 3'd0;
@@ -119,11 +138,10 @@ module macula_cal #(
                     end
                 end
 
-                // The discarded spike ends the period that straddles the code
-                // change and starts the count, so the fourth spike after it
-                // closes exactly four whole periods.
+                // The discarded spike ends the period that straddles the code change and starts
+                // the count, so the fourth spike after it closes exactly four whole periods.
                 DISCARD: begin
-                    quiet <= spike ? '0 : quiet + 12'd1;
+                    quiet <= spike ? '0 : quiet + 1'b1;
                     if (spike) begin
                         cycles  <= '0;
                         periods <= 2'd0;
@@ -133,7 +151,7 @@ module macula_cal #(
 
                 MEASURE: begin
                     cycles <= cycles_next;
-                    quiet  <= spike ? '0 : quiet + 12'd1;
+                    quiet  <= spike ? '0 : quiet + 1'b1;
                     if (spike)
                         periods <= periods + 2'd1;
                 end
