@@ -102,3 +102,9 @@ spread: layout
 .PHONY: crossings
 crossings:
 	python3 crossings/crossings.py --jobs 4 --minutes 30
+
+# Each mutant of tests/mutants/ in a copy of the project under the logic bench, outside CI. It
+# writes doc/mutants.rst, and fails after writing it if a mutant was missed or a run failed.
+.PHONY: mutants
+mutants:
+	python3 scripts/mutants.py
