@@ -16,5 +16,5 @@ export CTS_BUF_DISTANCE = 20
 
 export HOLD_SLACK_MARGIN = 0.1
 
-# decap cells break Metal1 spacing next to fill
+# fill cells only, because decap cells are known to break Metal1 rule M1.b in the kit's DRC deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
