@@ -4,7 +4,7 @@ COSIM_LIB := $(COSIM_DIR)/macula_cal_cosim.so
 CAL_RTL   := rtl/macula_cal.sv
 COSIM_RTL := rtl/macula_cal_cosim.sv $(CAL_RTL)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS      ?= 8
+JOBS      ?= $(shell nproc)
 
 .PHONY: all cosim whole test test-logic test-unit signoff clean layout layout-png
 
@@ -34,26 +34,19 @@ whole: cosim
 test: test-unit test-logic signoff
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
-# The configurations run side by side, so the drawn pixel's checks use the cores that the row's
-# longest benches leave idle. The first streams its output; the others print theirs when they end.
+# The configurations run one after the other, each on every core, so that the two never hold more
+# jobs than the machine has cores. Every configuration runs even after one fails, and the CPU time of
+# each bench is printed from their run folders at the end.
 signoff: cosim layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@mkdir -p build/logs
-	@status=0; first=""; others=""; \
+	@status=0; folders=""; \
 	for config in $(CONFIGS); do \
-		if [ -z "$$first" ]; then first=$$config; continue; fi; \
-		signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & \
-		others="$$others $$!:$$config"; \
+		echo "signoff run $$config -j $(JOBS)"; \
+		signoff run $$config -j $(JOBS) || status=1; \
+		folders="$$folders build/signoff/$$(basename $$config .toml)"; \
 	done; \
-	echo "signoff run $$first"; \
-	signoff run $$first -j $(JOBS) || status=1; \
-	for entry in $$others; do \
-		config=$${entry#*:}; \
-		wait $${entry%%:*} || status=1; \
-		echo "signoff run $$config"; \
-		cat build/logs/$$(basename $$config .toml).log; \
-	done; \
+	python3 scripts/cputime.py $$folders || status=1; \
 	exit $$status
 
 # the drawn pixel from its script; the GDS is built, never committed

@@ -1,0 +1,1 @@
+signoff run signoff/macula.toml --only =spec
