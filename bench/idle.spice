@@ -72,17 +72,29 @@ Xrow avdd 0 dvdd 0 iref
 .option reltol=1e-3 itl4=100 abstol=1e-12 chgtol=1e-16
 
 .save i(vavdd) v(req_n0)
-.tran 20n 58u
 
 .control
-run
+* two full periods of pixel 0, and the run stops at the third fall
+let half = @vdvdd[dc] / 2
+set falls = 0
+while $falls lt 3
+  if $falls = 0
+    stop when v(req_n0) > $&half when time > 10n
+    tran 20n 58u
+  else
+    stop when v(req_n0) > $&half
+    resume
+  end
+  delete all
+  stop when v(req_n0) < $&half
+  resume
+  delete all
+  let count = $falls + 1
+  set falls = "$&count"
+end
 
-* two full periods of pixel 0
-meas tran req_high find v(req_n0) at=10n
-let half = req_high / 2
-set half = "$&half"
-meas tran first_fall when v(req_n0)=$half fall=1
-meas tran third_fall when v(req_n0)=$half fall=3
+meas tran first_fall when v(req_n0)=$&half fall=1
+meas tran third_fall when v(req_n0)=$&half fall=3
 set first_fall = "$&first_fall"
 set third_fall = "$&third_fall"
 meas tran iavdd avg i(vavdd) from=$first_fall to=$third_fall
@@ -91,6 +103,7 @@ let iavdd_ua = -iavdd * 1e6
 let period_us = (third_fall - first_fall) * 1e6 / 2
 echo "iavdd_ua = $&iavdd_ua"
 echo "period_us = $&period_us"
+rusage time
 .endc
 
 .end

@@ -89,6 +89,7 @@ dc iph 100p 5p -5p
 let last = length(v(avdd)) - 1
 let vmem_dark_pa = (i(vmem)[last] - $gain_1n * 5p) * 1e12
 echo "vmem_dark_pa = $&vmem_dark_pa"
+rusage time
 .endc
 
 .end

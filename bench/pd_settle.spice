@@ -71,6 +71,7 @@ linearize charge v(pd0)
 set wr_singlescale
 set appendwrite
 wrdata settle.dat charge v(pd0)
+rusage time
 .endc
 
 .end

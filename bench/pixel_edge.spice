@@ -109,7 +109,40 @@ stop when time > $&release_time
 resume
 alter vrelease_late dc = 0
 delete all
+
+* The run stops 300 ns after the bright pixel's fifth kick has ended, the last event that the figures
+* need. Only the first kick can have come by now, because a second needs a whole ramp.
+let kick_half = $analog / 2
+let kick_seen = vecmax(v(xbright.kick)) gt kick_half
+let kick_done = kick_seen * (v(xbright.kick)[length(time) - 1] lt kick_half)
+let kick_needed = 5 - kick_done
+set kicks = 0
+while $kicks lt $&kick_needed
+  stop when v(xbright.kick) > $&kick_half
+  resume
+  delete all
+  stop when v(xbright.kick) < $&kick_half
+  resume
+  delete all
+  let count = $kicks + 1
+  set kicks = "$&count"
+end
+
+* the slow pixel's kick has ended long before, but is waited for all the same
+let late_seen = vecmax(v(xlate.kick)) gt kick_half
+let late_done = late_seen * (v(xlate.kick)[length(time) - 1] lt kick_half)
+if late_done lt 0.5
+  stop when v(xlate.kick) > $&kick_half
+  resume
+  delete all
+  stop when v(xlate.kick) < $&kick_half
+  resume
+  delete all
+end
+let end_time = time[length(time) - 1] + 300n
+stop when time > $&end_time
 resume
+delete all
 
 * request and acknowledge on dvdd, the pixel's own nodes on avdd
 let half = $supply / 2
@@ -203,6 +236,7 @@ let reset_late = (reached_late - ack_late_rise) * 1e9
 echo "reset_late_ns = $&reset_late"
 let reset = max(reset_normal, reset_late)
 echo "reset_ns = $&reset"
+rusage time
 .endc
 
 .end

@@ -13,6 +13,7 @@ macula-trim pixel rate against photocurrent at mid code
 
 .control
 save req_n dvdd
+let half = @vdvdd[dc] / 2
 compose currents values 100p 215.4p 464.2p 1n 2.154n 4.642n 10n
 echo # currents $&currents > lin.dat
 let index = 0
@@ -20,11 +21,29 @@ while index < length(currents)
   let current = currents[index]
   alter ipd dc = $&current
   let periods = 1 + 2 * (current ge 1n)
-  let stop = (periods + 2.5) * 40f / current + 2u
-  let step = stop / 4000
-  tran $&step $&stop 0 $&step
-  let half = v(dvdd)[0] / 2
   let last = periods + 2
+
+  * The run stops at the last fall that the rate needs, counted from 10 ns on. The fixed window is
+  * only its limit, and its 4000th stays the largest step, so the rates keep their accuracy.
+  let window = (periods + 2.5) * 40f / current + 2u
+  let step = window / 4000
+  set falls = 0
+  while $falls lt $&last
+    if $falls = 0
+      stop when v(req_n) > $&half when time > 10n
+      tran $&step $&window 0 $&step
+    else
+      stop when v(req_n) > $&half
+      resume
+    end
+    delete all
+    stop when v(req_n) < $&half
+    resume
+    delete all
+    let count = $falls + 1
+    set falls = "$&count"
+  end
+
   meas tran first when v(req_n)=$&half fall=2
   meas tran final when v(req_n)=$&half fall=$&last
   let rate = periods / (final - first)
@@ -32,6 +51,7 @@ while index < length(currents)
   setplot const
   let index = index + 1
 end
+rusage time
 .endc
 
 .end

@@ -55,13 +55,29 @@ Shold held xpixel.vmem release 0 hold
 
 .control
 save req_n dvdd
+let half = @vdvdd[dc] / 2
 
 * 1 nA, spikes 2 to 4
 * The largest step is 200 ns on the ramps; the edges take their own short steps. Against a run
 * with 5 ns (2 ns at 6 nA) the rates of two mismatch samples at tt moved by under 0.02%, and the
-* run took a quarter of the time.
-tran 20n 150u 0 200n
-let half = v(dvdd)[0] / 2
+* run took a quarter of the time. Each run stops at the fall that it needs last, and its window is
+* only the limit.
+set falls = 0
+while $falls lt 4
+  if $falls = 0
+    stop when v(req_n) > $&half when time > 10n
+    tran 20n 150u 0 200n
+  else
+    stop when v(req_n) > $&half
+    resume
+  end
+  delete all
+  stop when v(req_n) < $&half
+  resume
+  delete all
+  let count = $falls + 1
+  set falls = "$&count"
+end
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=4
 let rate_1n = 2 / (last - first)
@@ -71,8 +87,22 @@ set rate_1n = "$&rate_1n"
 
 * 6 nA, the same sample, spikes 2 to 5
 alter ipd dc = 6n
-tran 5n 30u 0 50n
-let half = v(dvdd)[0] / 2
+set falls = 0
+while $falls lt 5
+  if $falls = 0
+    stop when v(req_n) > $&half when time > 10n
+    tran 5n 30u 0 50n
+  else
+    stop when v(req_n) > $&half
+    resume
+  end
+  delete all
+  stop when v(req_n) < $&half
+  resume
+  delete all
+  let count = $falls + 1
+  set falls = "$&count"
+end
 meas tran first when v(req_n)=$&half fall=2
 meas tran last when v(req_n)=$&half fall=5
 let rate_6n = 3 / (last - first)
@@ -82,6 +112,7 @@ let ratio = rate_6n / $rate_1n
 echo "rate_6n_khz = $&rate_6n_khz"
 echo "period_6n_us = $&period_6n"
 echo "ratio_6n_1n = $&ratio"
+rusage time
 .endc
 
 .end

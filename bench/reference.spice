@@ -97,6 +97,7 @@ echo "refr_unit_na = $&refr_unit_na"
 echo "leak_unselected_pa = $&leak_on_pa"
 echo "leak_off_pa = $&leak_off_pa"
 echo "leak_off_other_pa = $&leak_off_other_pa"
+rusage time
 .endc
 
 .end

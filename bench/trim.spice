@@ -58,6 +58,7 @@ while code < 32
   echo "$&code $&current" >> trim.dat
   let code = code + 1
 end
+rusage time
 .endc
 
 .end

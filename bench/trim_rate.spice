@@ -76,6 +76,7 @@ while index < length(codes)
   setplot const
   let index = index + 1
 end
+rusage time
 .endc
 
 .end
