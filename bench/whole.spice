@@ -89,7 +89,7 @@ Alow low tie_low
 * calibration logic, inputs {clk, rst_n, target[11:0], req_n[7:0]}, outputs {done, ref_en, sel[7:0], trim[39:0]}
 Acal [clk rst_n low low low low high low high high low high high high
 +     req7 req6 req5 req4 req3 req2 req1 req0]
-+    [done ref_en sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++    [done ref_en_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
 +     t7_4 t7_3 t7_2 t7_1 t7_0 t6_4 t6_3 t6_2 t6_1 t6_0
 +     t5_4 t5_3 t5_2 t5_1 t5_0 t4_4 t4_3 t4_2 t4_1 t4_0
 +     t3_4 t3_3 t3_2 t3_1 t3_0 t2_4 t2_3 t2_2 t2_1 t2_0
@@ -97,7 +97,10 @@ Acal [clk rst_n low low low low high low high high low high high high
 .model calibration d_cosim simulation="$ROOT/build/cosim/macula_cal_cosim.so"
 
 * logic outputs into the row through kit buffers
-Aout [ref_en sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
+* The logic's nodes carry names of their own, because ngspice joins a digital node to the analog
+* node of the same name, and the logic would then drive the row's ref_en and sel lines past the
+* buffers.
+Aout [ref_en_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
 +     t7_4 t7_3 t7_2 t7_1 t7_0 t6_4 t6_3 t6_2 t6_1 t6_0
 +     t5_4 t5_3 t5_2 t5_1 t5_0 t4_4 t4_3 t4_2 t4_1 t4_0
 +     t3_4 t3_3 t3_2 t3_1 t3_0 t2_4 t2_3 t2_2 t2_1 t2_0
@@ -163,7 +166,8 @@ Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 .nodeset v(pd0)={vdd-0.25} v(pd1)={vdd-0.38} v(pd2)={vdd-0.25} v(pd3)={vdd-0.25} v(pd4)={vdd-0.25} v(pd5)={vdd-0.25} v(pd6)={vdd-0.25} v(pd7)={vdd-0.25}
 
 * The request loop has no dc point, so every membrane is set, and the lit pixels start out of step.
-.ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.55 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40
+* Every level stays 140 mV or more under the threshold at ss, clear of the latched state there.
+.ic v(xrow.xpixel0.vmem)=0.3 v(xrow.xpixel1.vmem)=0.48 v(xrow.xpixel2.vmem)=0.50 v(xrow.xpixel3.vmem)=0.45 v(xrow.xpixel4.vmem)=0.40
 + v(xrow.xpixel5.vmem)=0.35 v(xrow.xpixel6.vmem)=0.30 v(xrow.xpixel7.vmem)=0.25
 
 * The figures are clock counts, so 1e-3 is enough, and 1e-4 triples the run time. The photodiode
@@ -201,6 +205,7 @@ echo "first_count = $&first_count"
 echo "period_6n_us = $&period_6n_us"
 echo "target_distance_pct = $&target_distance_pct"
 echo "code_needed = $&code_needed"
+rusage time
 .endc
 
 .end
