@@ -3,6 +3,18 @@
 # the script fails when either cannot be built or does not run to its end.
 set -euo pipefail
 
+# CPU time of the tools this script ran, for the report after signoff
+# times runs in this shell, since a pipe would give a subshell's own figures.
+report_time() {
+    local record
+    record=$(mktemp)
+    times > "$record"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "Total command time (seconds) = %.3f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$record"
+    rm -f "$record"
+}
+trap report_time EXIT
+
 out=${SIGNOFF_DIR:-build/logic}
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 kit=("$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v")

@@ -351,5 +351,38 @@ Library named ``.so``
 
 Toggle flip-flops unknown in Icarus
    With rst_n low from time zero the request toggles never saw a reset
-   edge and stayed unknown. The testbench now asserts reset with an edge.
-   The hardware is held by the reset level and needed no change.
+   edge and stayed unknown, and the calibration stalled (the reset test
+   gave reset_unknowns = 1 on the earlier RTL). The toggles now clear with
+   run_n, the synchronised reset, which falls at the first clock edge of a
+   reset held from power-up, where rst_n has no edge. The reset test holds
+   rst_n low from time zero.
+
+Watchdog of 4095 cycles
+   A measurement waited 4095 cycles for a spike, so a dead pixel cost
+   2.05 ms and calibration 3.07 ms. The watchdog is now a parameter of 400
+   cycles, about four times the longest legitimate 6 nA period (5.0 us at
+   code 16 at ss scaled by 44/28, plus 19% for an unsettled pd and 8% for
+   mismatch, 10.1 us). In the logic bench a dead pixel costs 248 us against
+   199 us for a live neighbour.
+
+Kit cell in the cosimulation build
+   vlnggen names its library after a ``.v`` argument, so the kit's
+   sg13g2_udp.v and sg13g2_stdcell.v, which model the clock gate, reach
+   Verilator through a command file. Verilator takes the kit's model with
+   its specify blocks ignored (-Wno-SPECIFYIGN).
+
+Flow floorplan and clock tree
+   The first floorplan, a 160 um die, was 134% full: the block has 1204
+   cells and 16,457 um2, 6,124 um2 of it the 125 flip-flops. A core
+   utilisation of 40% gives a 242.8 um die. With clock-tree buffers every
+   100 um the root drove 16 loads against the Liberty fanout limit of 8,
+   and every 20 um gives none. sg13g2_lgcp_1 is on the platform's list of
+   cells not to use, but the instance written in the RTL is kept by
+   synthesis and the flow.
+
+Deselected pixels keep firing in the model
+   A deselected pixel's pd holds its level long after the reference has
+   left it (about 27 ms for 80 fC at 3 pA), so it fires through later
+   trials of other pixels. The logic ignores those requests. The logic
+   bench starts each drawn row from power-up, with every pd dark, so that
+   no row inherits a settled pd from the one before.

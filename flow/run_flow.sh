@@ -3,6 +3,18 @@
 # slack at the slow and fast corners.
 set -euo pipefail
 
+# CPU time of the tools this script ran, for the report after signoff
+# times runs in this shell, since a pipe would give a subshell's own figures.
+report_time() {
+    local record
+    record=$(mktemp)
+    times > "$record"
+    awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "Total command time (seconds) = %.3f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$record"
+    rm -f "$record"
+}
+trap report_time EXIT
+
 root=$(pwd)
 work=$root/build/flow
 

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""CPU time of each bench in signoff's run folders, from the analysis time that each run prints."""
+"""CPU time of each bench in signoff's run folders, from the time line that each run prints."""
 import math
 import os
 import re
 import sys
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
-ANALYSIS_START = "Total analysis time"
+# ngspice's rusage time in a deck, or a command bench's own line for the CPU time of its children
+TIME = re.compile(r"^Total (?:analysis|command) time \(seconds\) = (\S+)\s*$")
+TIME_STARTS = ("Total analysis time", "Total command time")
 
 
 class Step:
@@ -16,14 +17,15 @@ class Step:
         self.seconds = seconds
 
 
-def analysis_seconds(log):
-    # ngspice's rusage time counts the circuit's analyses so far, so the last line holds the run
+def run_seconds(log):
+    # ngspice's rusage time counts the circuit's analyses so far, so the last line holds the run.
+    # A run that stopped before its end has none, and is reported as unmeasured.
     seconds = None
     with open(log, errors="replace") as handle:
         for number, line in enumerate(handle, 1):
-            if not line.startswith(ANALYSIS_START):
+            if not line.startswith(TIME_STARTS):
                 continue
-            match = ANALYSIS.match(line)
+            match = TIME.match(line)
             if not match:
                 raise ValueError(f"{log}:{number}: unreadable time {line.strip()!r}")
             try:
@@ -33,8 +35,6 @@ def analysis_seconds(log):
             if not math.isfinite(value) or value < 0:
                 raise ValueError(f"{log}:{number}: time {value} is not a duration")
             seconds = value
-    if seconds is None:
-        raise ValueError(f"{log}: no '{ANALYSIS_START}' line")
     return seconds
 
 
@@ -57,9 +57,8 @@ def read_folder(folder):
         if len(parts) < 3 or parts[-3] != "spec" or "run.log.cmd" not in files:
             continue
         log = os.path.join(here, "run.log")
-        if not os.path.isfile(log):
-            raise ValueError(f"{log}: started, but left no log")
-        steps.append(Step(group_of(parts), log, analysis_seconds(log)))
+        seconds = run_seconds(log) if os.path.isfile(log) else None
+        steps.append(Step(group_of(parts), log, seconds))
     if not steps:
         raise ValueError(f"{folder}: no bench runs")
     return steps
@@ -71,9 +70,9 @@ def summary(steps):
         groups.setdefault(step.group, []).append(step)
     rows = []
     for group in sorted(groups):
-        members = groups[group]
-        longest = max(members, key=lambda step: step.seconds)
-        rows.append((group, len(members), sum(step.seconds for step in members), longest.seconds))
+        measured = [step.seconds for step in groups[group] if step.seconds is not None]
+        unmeasured = len(groups[group]) - len(measured)
+        rows.append((group, len(groups[group]), sum(measured), max(measured, default=0.0), unmeasured))
     return rows
 
 
@@ -83,18 +82,23 @@ def main():
         print("cputime: give one or more run folders", file=sys.stderr)
         return 1
     total = 0.0
+    missing = 0
     try:
         for folder in folders:
             rows = summary(read_folder(folder))
             print(f"cpu time in {folder}")
-            print(f"  {'bench':<32} {'runs':>5} {'minutes':>9} {'longest':>9}")
-            for group, runs, seconds, longest in rows:
-                print(f"  {group:<32} {runs:>5} {seconds / 60:>9.2f} {longest / 60:>9.2f}")
+            print(f"  {'bench':<32} {'runs':>5} {'minutes':>9} {'longest':>9} {'unmeasured':>11}")
+            for group, runs, seconds, longest, unmeasured in rows:
+                print(f"  {group:<32} {runs:>5} {seconds / 60:>9.2f} {longest / 60:>9.2f} {unmeasured:>11}")
                 total += seconds
+                missing += unmeasured
             print()
     except (OSError, ValueError) as problem:
         print(f"cputime: {problem}", file=sys.stderr)
         return 1
+    if missing:
+        print(f"unmeasured: {missing} runs stopped before printing their time line (or left no log), "
+              "so the total leaves them out")
     print(f"total = {total / 60:.2f} core-minutes")
     return 0
 

@@ -38,18 +38,18 @@ class CpuTime(unittest.TestCase):
     def test_known_folder(self):
         rows = self.rows(self.run)
         self.assertEqual(sorted(rows), ["fault fault_circuit: trim", "pixel_lin", "whole"])
-        runs, seconds, longest = rows["whole"]
-        self.assertEqual(runs, 2)
+        runs, seconds, longest, unmeasured = rows["whole"]
+        self.assertEqual((runs, unmeasured), (2, 0))
         self.assertAlmostEqual(seconds, 601.6, places=6)
         self.assertAlmostEqual(longest, 481, places=6)
 
     def test_last_time_line_is_the_run(self):
-        runs, seconds, longest = self.rows(self.run)["pixel_lin"]
+        runs, seconds, longest, unmeasured = self.rows(self.run)["pixel_lin"]
         self.assertEqual(runs, 1)
         self.assertAlmostEqual(seconds, 90.75, places=6)
 
     def test_fault_reruns_are_their_own_rows(self):
-        runs, seconds, longest = self.rows(self.run)["fault fault_circuit: trim"]
+        runs, seconds, longest, unmeasured = self.rows(self.run)["fault fault_circuit: trim"]
         self.assertEqual(runs, 1)
         self.assertAlmostEqual(seconds, 12, places=6)
 
@@ -58,7 +58,7 @@ class CpuTime(unittest.TestCase):
             folder = os.path.join(self.scratch, f"order_{first}")
             write_run(folder, "whole", "a_corner", first)
             write_run(folder, "whole", "b_corner", second)
-            runs, seconds, longest = self.rows(folder)["whole"]
+            runs, seconds, longest, unmeasured = self.rows(folder)["whole"]
             self.assertAlmostEqual(longest, 400, places=6)
             self.assertAlmostEqual(seconds, 500, places=6)
 
@@ -67,7 +67,8 @@ class CpuTime(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("total = 11.74 core-minutes", result.stdout)
         whole = [line.split() for line in result.stdout.splitlines() if line.split()[:1] == ["whole"]]
-        self.assertEqual(whole, [["whole", "2", "10.03", "8.02"]])
+        self.assertEqual(whole, [["whole", "2", "10.03", "8.02", "0"]])
+        self.assertNotIn("unmeasured:", result.stdout)
 
     def test_two_folders_add_up(self):
         other = os.path.join(self.scratch, "macula_pixel")
@@ -80,14 +81,32 @@ class CpuTime(unittest.TestCase):
         empty = os.path.join(self.scratch, "empty")
         os.makedirs(empty)
         for folder, says in ((os.path.join(CASES, "cputime_garbled"), "unreadable time"),
-                             (os.path.join(CASES, "cputime_no_log"), "left no log"),
-                             (os.path.join(CASES, "cputime_no_time"), "no 'Total analysis time' line"),
                              (os.path.join(self.scratch, "no_such_folder"), "no such run folder"),
                              (empty, "no bench runs")):
             result = run_folders(folder)
             self.assertNotEqual(result.returncode, 0, folder)
             self.assertNotIn("total", result.stdout, folder)
             self.assertIn(says, result.stderr, folder)
+
+    def test_stopped_runs_are_listed_unmeasured(self):
+        # a run that stopped early is the spec check's to judge; the report lists it and goes on
+        for folder in (os.path.join(CASES, "cputime_no_log"), os.path.join(CASES, "cputime_no_time")):
+            result = run_folders(folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("unmeasured: 1 runs stopped", result.stdout)
+            self.assertIn("total = 0.00 core-minutes", result.stdout)
+
+    def test_command_time_line(self):
+        folder = os.path.join(self.scratch, "command")
+        path = os.path.join(folder, "spec", "model", "tt_1v20_27c_sample_1")
+        os.makedirs(path)
+        with open(os.path.join(path, "run.log"), "w") as handle:
+            handle.write("mismatch_p95_pct = 1.2\nTotal command time (seconds) = 240\n")
+        with open(os.path.join(path, "run.log.cmd"), "w") as handle:
+            handle.write("python3 model/model_bench.py\n")
+        runs, seconds, longest, unmeasured = self.rows(folder)["model"]
+        self.assertEqual((runs, unmeasured), (1, 0))
+        self.assertAlmostEqual(seconds, 240, places=6)
 
     def test_one_bad_folder_fails_the_lot(self):
         result = run_folders(self.run, os.path.join(self.scratch, "no_such_folder"))

@@ -98,7 +98,9 @@ The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_p
 
 ## Operation
 
-During reset the logic selects pixel 0, holds ref_en high and sets every code to 10000, so pixel 0 settles on the reference while reset is held. After release it discards the next spike of the selected pixel, counts clock cycles over the following four periods and keeps the trial bit when the count exceeds the target less half a code (target/88). It then tries the next bit. After the LSB of a pixel it selects the next one and waits SETTLE clocks (480 by default) for its pd node. A measurement that sees no spike for 4095 cycles keeps its bit. After pixel 7 it drops sel and ref_en and asserts done with the codes frozen.
+During reset the logic selects pixel 0, holds ref_en high and sets every code to 10000, so pixel 0 settles on the reference while reset is held. After release it discards the next spike of the selected pixel, counts clock cycles over the following four periods and keeps the trial bit when the count exceeds the target less half a code (target/88). It then tries the next bit. After the LSB of a pixel it selects the next one and waits SETTLE clocks for its pd node. A measurement that sees no spike for 400 cycles (40 us, about four times the longest 6 nA period) counts as too slow and keeps its bit. After pixel 7 it drops sel and ref_en, asserts done, freezes the codes and stops its clock with the kit's sg13g2_lgcp_1.
+
+A dead pixel ends at code 31, because each of its five trials times out and counts as too slow. A pixel whose request is stuck low ends at code 31 too, because its toggle sees one falling edge and then none. A recalibration from done with a 50 us reset derives every code again. A pixel lit during calibration is trimmed for its photocurrent plus the reference: lit at 1 nA it ends 0.11% from the target period with its light on and 14.27% slow once dark (logic bench, listed case), which is why the pixels must be dark during calibration.
 
 Each request is shorter than a clock period, so its falling edge toggles a flip-flop of its own, which a two-flip-flop synchroniser brings into the clock domain.
 
@@ -127,6 +129,7 @@ The project needs the following tools, all present on the design machines:
 | Icarus Verilog | the logic tests |
 | Python 3 | the measurement scripts and their tests |
 | KLayout with the kit's SG13_dev PCells | the pixel's layout script |
+| OpenROAD-flow-scripts with Yosys and OpenROAD | the flow bench of macula_cal on sg13g2_stdcell |
 | IHP SG13G2 kit under PDK_ROOT | models and kit cells |
 
 ## Commands
