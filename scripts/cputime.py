@@ -54,9 +54,11 @@ def read_folder(folder):
     for here, folders, files in os.walk(folder):
         folders.sort()
         parts = os.path.relpath(here, folder).split(os.sep)
-        if len(parts) < 3 or parts[-3] != "spec" or "run.log.cmd" not in files:
+        # a deck bench logs to run.log, a command bench to command.log
+        started = [name for name in ("run.log.cmd", "command.log.cmd") if name in files]
+        if len(parts) < 3 or parts[-3] != "spec" or not started:
             continue
-        log = os.path.join(here, "run.log")
+        log = os.path.join(here, started[0][:-len(".cmd")])
         seconds = run_seconds(log) if os.path.isfile(log) else None
         steps.append(Step(group_of(parts), log, seconds))
     if not steps:

@@ -100,9 +100,9 @@ class CpuTime(unittest.TestCase):
         folder = os.path.join(self.scratch, "command")
         path = os.path.join(folder, "spec", "model", "tt_1v20_27c_sample_1")
         os.makedirs(path)
-        with open(os.path.join(path, "run.log"), "w") as handle:
+        with open(os.path.join(path, "command.log"), "w") as handle:
             handle.write("mismatch_p95_pct = 1.2\nTotal command time (seconds) = 240\n")
-        with open(os.path.join(path, "run.log.cmd"), "w") as handle:
+        with open(os.path.join(path, "command.log.cmd"), "w") as handle:
             handle.write("python3 model/model_bench.py\n")
         runs, seconds, longest, unmeasured = self.rows(folder)["model"]
         self.assertEqual((runs, unmeasured), (1, 0))
