@@ -16,6 +16,11 @@ Cref iref 0 100f
 * the others dim at 50 pA
 * With every other pd at 1 pA or less the operating point failed at ss, so pixels 2 to 7 carry
 * 50 pA. Pixel 0, the one under calibration, carries 1 pA.
+* pd0 starts at its 6 nA level, as after a reset that lasts the measured settling: its source
+* carries a further 6 nA in the operating point, where the logic's outputs are still low, and hands
+* it over in 200 ns to the reference that the logic selects at once. The reset then needs only to
+* outlast the small difference between this 6 nA and the reference copy's. With a 2 ns hand-over
+* two runs at tt stopped on a too small timestep as a pixel fired; with 200 ns every corner ran.
 Xd0 0 pd0 dpantenna w=10u l=10u
 Xd1 0 pd1 dpantenna w=10u l=10u
 Xd2 0 pd2 dpantenna w=10u l=10u
@@ -24,7 +29,7 @@ Xd4 0 pd4 dpantenna w=10u l=10u
 Xd5 0 pd5 dpantenna w=10u l=10u
 Xd6 0 pd6 dpantenna w=10u l=10u
 Xd7 0 pd7 dpantenna w=10u l=10u
-Ipd0 pd0 0 1p
+Ipd0 pd0 0 PWL(0 6.001n 1n 6.001n 200n 1p)
 Ipd1 pd1 0 1n
 Ipd2 pd2 0 50p
 Ipd3 pd3 0 50p
@@ -72,8 +77,8 @@ Areq [req_b7 req_b6 req_b5 req_b4 req_b3 req_b2 req_b1 req_b0 rst_a]
 +    [req7 req6 req5 req4 req3 req2 req1 req0 rst_n] to_logic
 .model to_logic adc_bridge(in_low={0.49*dvdd} in_high={0.51*dvdd})
 
-* reset held 50 us after iref is present, released with a 1 ns edge
-Vrst rst_a 0 PWL(0 0 50u 0 50.001u {dvdd})
+* reset released 20 us into the run with a 1 ns edge
+Vrst rst_a 0 PWL(0 0 20u 0 20.001u {dvdd})
 
 * 10 MHz clock
 Vclock_control clock_control 0 1
@@ -183,7 +188,7 @@ let high = @vdvdd[dc]
 let half = high / 2
 let decided = 0.9 * high
 stop when v(trim0_3) > $&decided
-tran 10n 86u 0 50n
+tran 10n 60u 0 50n
 
 meas tran release when v(rst_a)=$&half rise=1
 meas tran decision when v(trim0_3)=$&half rise=1
