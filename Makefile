@@ -96,3 +96,24 @@ spread: layout
 .PHONY: crossings
 crossings:
 	python3 crossings/crossings.py --jobs 4 --minutes 30
+
+# The row model's calibration testbench, compiled with the kit's cell models for any kit cell that
+# macula_cal instantiates. Icarus cannot check the cells' timing paths and says so on every build.
+MODEL_DIR := build/model
+MODEL_SV  := model/macula_row_tb.sv model/macula_row_model.sv model/macula_pixel_model.sv $(CAL_RTL)
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: model
+all: model
+model: $(MODEL_DIR)/macula_row_tb.vvp
+
+$(MODEL_DIR)/macula_row_tb.vvp: $(MODEL_SV) model/macula_pixel_set.svh Makefile
+	mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -I model -s macula_row_tb -o $@ -l $(KIT_VERILOG)/sg13g2_udp.v -l $(KIT_VERILOG)/sg13g2_stdcell.v \
+		$(MODEL_SV) > $(MODEL_DIR)/iverilog.log 2>&1 || { cat $(MODEL_DIR)/iverilog.log; exit 1; }
+
+model: $(MODEL_DIR)/macula_pixel_tb.vvp
+
+$(MODEL_DIR)/macula_pixel_tb.vvp: model/macula_pixel_tb.sv model/macula_pixel_model.sv model/macula_pixel_set.svh Makefile
+	mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -I model -s macula_pixel_tb -o $@ model/macula_pixel_tb.sv model/macula_pixel_model.sv

@@ -8,48 +8,56 @@ module macula_pixel_model (
     output logic       req_n
 );
 
-    // parameters, set before reset release
-    real gain[32];              // membrane current over pd current at each code
-    real q_fc         = 49.0;   // charge of a period
-    real t_dead_ns    = 550.0;  // threshold crossing to the end of the reset, acknowledge included
-    real i_photo_na   = 0.0;
-    real i_dark_na    = 0.003;  // mirrored with the photocurrent
-    real i_leak_na    = 0.0;    // out of the membrane, whatever the code
-    real i_ref_na     = 6.0;    // into pd while selected
-    real q_pd_fc      = 80.0;   // pd capacitance times n UT
-    real i_pd_start_na = 0.003; // diode current at time zero
-    bit  dead         = 1'b0;   // never fires
-    bit  stuck_low    = 1'b0;   // request held low
+    // parameters, set by the testbench at time zero or later before reset release
+    real gain[32];               // membrane current over pd current at each code
+    real q_fc          = 49.0;   // charge of a period at code 16
+    real q_code_fc     = 0.0;    // change of the charge with each code, from the joined units
+    real t_dead_ns     = 550.0;  // threshold crossing to the end of the reset at i_fire_na, acknowledge included
+    real t_fire_ns     = 0.0;    // part of t_dead_ns that grows as 1/sqrt of the ramp's current
+    real i_fire_na     = 13.0;   // membrane current at which t_dead_ns was taken
+    real i_photo_na    = 0.0;
+    real i_dark_na     = 0.003;  // mirrored with the photocurrent
+    real i_leak_na     = 0.0;    // out of the membrane, whatever the code
+    real i_ref_na      = 6.0;    // into pd while selected
+    real q_pd_fc       = 80.0;   // pd capacitance times n UT
+    real i_pd_start_na = 0.003;  // diode current at time zero, read at 1 ns
+    bit  dead          = 1'b0;   // never fires
+    bit  stuck_low     = 1'b0;   // request held low
 
     // the receiver's delay, which t_dead contains
     localparam real ACK_NS = 20.0;
-    localparam real WAKE_NS = 1000.0;
+    localparam real WAKE_NS = 100000.0;
+    localparam real TIME_NS = 0.002;
 
     typedef enum logic [1:0] {RAMP, FIRED, RESET} phase_t;
 
-    phase_t phase;
-    real    i_pd_na;            // current of the input diode, the state of pd
-    real    charge_fc;          // on the membrane since the last reset
-    real    then_ns;            // time of the state above
-    real    fired_ns;
-    real    ramp_from_ns;       // end of the dead time
-    real    i_in_na;            // held over the span being waited
-    real    gain_now;
-    real    due_ns;
-    bit     fire_due;
+    phase_t phase = RAMP;
+    real    i_pd_na;             // current of the input diode, the state of pd
+    real    charge_fc = 0.0;     // on the membrane since the last reset
+    real    then_ns = 0.0;       // time of the state above
+    real    i_in_na = 1e-6;      // pd current over the span since then_ns
+    real    gain_now = 1.0;      // code's gain over the same span
+    real    fire_ns = -1.0;      // planned firing time, negative when none
+    real    fired_ns = 0.0;
+    real    dead_ns = 0.0;       // dead time of the last spike
+    real    ramp_from_ns = 0.0;  // end of the dead time
+    bit     started = 1'b0;
+    bit     wake = 1'b0;
 
     initial begin
         for (int c = 0; c < 32; c++)
             gain[c] = 2.2 * (28.0 + c) / 44.0;
         req_n = 1'b1;
+        #1;
+        i_pd_na = (i_pd_start_na > 0.0) ? i_pd_start_na : 1e-6;
+        then_ns = $realtime;
+        started = 1'b1;
     end
 
     function automatic real pd_input_na();
-        return i_photo_na + i_dark_na + ((sel && ref_en) ? i_ref_na : 0.0);
-    endfunction
-
-    function automatic real membrane_na(real code_gain, real i_diode_na);
-        return code_gain * i_diode_na - i_leak_na;
+        real current;
+        current = i_photo_na + i_dark_na + ((sel && ref_en) ? i_ref_na : 0.0);
+        return (current > 1e-6) ? current : 1e-6;
     endfunction
 
     // pd in weak inversion: q_pd di/dt = i (i_in - i), exact for a constant input
@@ -67,20 +75,31 @@ module macula_pixel_model (
             * $ln((1.0 + spread * $exp(-span_ns * i_final_na / (1e3 * q_pd_fc))) / (1.0 + spread));
     endfunction
 
+    function automatic real charge_fc_at(int at_code);
+        return q_fc + q_code_fc * (at_code - 16);
+    endfunction
+
+    // the firing delay of a starved stage grows as 1/sqrt of the ramp
+    function automatic real dead_ns_at(real membrane_na);
+        if (membrane_na <= 0.0)
+            return t_dead_ns;
+        return t_dead_ns + t_fire_ns * ($sqrt(i_fire_na / membrane_na) - 1.0);
+    endfunction
+
     function automatic real charge_after(real span_ns);
         return charge_fc + 1e-3 * (gain_now * pd_charge(i_pd_na, i_in_na, span_ns) - i_leak_na * span_ns);
     endfunction
 
-    // first time within the span at which the membrane holds q_fc, or a negative value
-    function automatic real fire_within(real span_ns);
+    // first time within the span at which the membrane holds its charge of a period, or a negative value
+    function automatic real fire_within(real span_ns, real q_now);
         real low, high, middle;
-        if (charge_after(span_ns) < q_fc)
+        if (charge_after(span_ns) < q_now)
             return -1.0;
         low = 0.0;
         high = span_ns;
-        for (int i = 0; i < 60; i++) begin
+        for (int i = 0; i < 44; i++) begin
             middle = 0.5 * (low + high);
-            if (charge_after(middle) < q_fc)
+            if (charge_after(middle) < q_now)
                 low = middle;
             else
                 high = middle;
@@ -88,88 +107,68 @@ module macula_pixel_model (
         return high;
     endfunction
 
-    // steady period at a given pd current and code, settled pd
+    // settled steady period at a pd current and a code
     function automatic real period_ns(real i_input_na, int at_code);
         real current;
-        current = membrane_na(gain[at_code], i_input_na);
+        current = gain[at_code] * i_input_na - i_leak_na;
         if (current <= 0.0)
             return 1e12;
-        return 1e3 * q_fc / current + t_dead_ns;
+        return 1e3 * charge_fc_at(at_code) / current + dead_ns_at(current);
     endfunction
 
-    // state to the present time
-    task automatic advance();
-        real span;
-        span = $realtime - then_ns;
-        if (span > 0.0) begin
-            if (phase == RAMP)
-                charge_fc = charge_after(span);
-            if (charge_fc < 0.0)
-                charge_fc = 0.0;
-            i_pd_na = pd_after(i_pd_na, i_in_na, span);
-        end
-        then_ns = $realtime;
-    endtask
+    // The pixel wakes on every input change and at its own next event, which a delayed toggle of
+    // wake schedules. A wake that is no longer due only brings the state up to date.
+    always @(sel, ref_en, code, ack, wake, started) begin
+        if (started) begin
+            real span, due;
 
-    initial begin
-        phase = RAMP;
-        charge_fc = 0.0;
-        then_ns = 0.0;
-        ramp_from_ns = 0.0;
-        #0;
-        i_pd_na = (i_pd_start_na > 0.0) ? i_pd_start_na : 1e-6;
-
-        forever begin
-            if (stuck_low)
-                req_n = 1'b0;
-            i_in_na = pd_input_na();
-            if (i_in_na < 1e-6)
-                i_in_na = 1e-6;
-            gain_now = gain[code];
-
-            // next event of this pixel
-            fire_due = 1'b0;
-            due_ns = WAKE_NS;
-            if (phase == RAMP && !dead) begin
-                real to_fire;
-                to_fire = fire_within(WAKE_NS);
-                if (to_fire >= 0.0) begin
-                    due_ns = to_fire;
-                    fire_due = 1'b1;
-                end
-            end else if (phase == RESET && ramp_from_ns - $realtime < WAKE_NS) begin
-                due_ns = ramp_from_ns - $realtime;
+            // state to the present time, over the span with the old input and code
+            span = $realtime - then_ns;
+            if (span > 0.0) begin
+                if (phase == RAMP)
+                    charge_fc = charge_after(span);
+                if (charge_fc < 0.0)
+                    charge_fc = 0.0;
+                i_pd_na = pd_after(i_pd_na, i_in_na, span);
+                then_ns = $realtime;
             end
-            if (due_ns < 0.0)
-                due_ns = 0.0;
-
-            fork : waiting
-                #(due_ns);
-                @(sel or ref_en or code or ack);
-            join_any
-            disable waiting;
-
-            // delays round to the picosecond
-            if (fire_due && $realtime < then_ns + due_ns - 0.002)
-                fire_due = 1'b0;
-            advance();
 
             // firing, acknowledge and reset
-            if (fire_due) begin
+            if (phase == RAMP && fire_ns >= 0.0 && $realtime >= fire_ns - TIME_NS) begin
                 charge_fc = 0.0;
                 phase = FIRED;
                 fired_ns = $realtime;
+                dead_ns = dead_ns_at(gain_now * i_pd_na - i_leak_na);
                 req_n = 1'b0;
             end else if (phase == FIRED && ack && !stuck_low) begin
                 // a late acknowledge lengthens the dead time
                 req_n = 1'b1;
                 phase = RESET;
-                ramp_from_ns = fired_ns + t_dead_ns;
-                if ($realtime + t_dead_ns - ACK_NS > ramp_from_ns)
-                    ramp_from_ns = $realtime + t_dead_ns - ACK_NS;
-            end else if (phase == RESET && $realtime >= ramp_from_ns - 0.002) begin
+                ramp_from_ns = fired_ns + dead_ns;
+                if ($realtime + dead_ns - ACK_NS > ramp_from_ns)
+                    ramp_from_ns = $realtime + dead_ns - ACK_NS;
+            end else if (phase == RESET && $realtime >= ramp_from_ns - TIME_NS) begin
                 phase = RAMP;
             end
+            if (stuck_low)
+                req_n = 1'b0;
+
+            // next event
+            i_in_na = pd_input_na();
+            gain_now = gain[code];
+            fire_ns = -1.0;
+            due = WAKE_NS;
+            if (phase == RAMP && !dead) begin
+                real to_fire;
+                to_fire = fire_within(WAKE_NS, charge_fc_at(code));
+                if (to_fire >= 0.0) begin
+                    fire_ns = $realtime + to_fire;
+                    due = to_fire;
+                end
+            end else if (phase == RESET && ramp_from_ns - $realtime < WAKE_NS) begin
+                due = ramp_from_ns - $realtime;
+            end
+            wake <= #(due) ~wake;
         end
     end
 
