@@ -15,19 +15,13 @@ CODES = (0, 16, 31)
 LIGHT = 1e-9
 
 
-def spice_rate(folder, header, netlist, code):
-    folder = os.path.join(folder, f"rate{code}")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "rate.sp"), "w") as deck:
-        deck.write(pixel_deck.rate_deck(header, netlist, code, LIGHT))
-    returned, text = model_bench.run(["ngspice", "-b", "rate.sp"], folder, "rate.log", 1800)
-    problem = model_bench.spice_failure(text) or (f"exit code {returned}" if returned else None)
-    if problem:
-        raise RuntimeError(f"{folder}/rate.log: {problem}")
-    times, kick = pixel_params.read_trace(os.path.join(folder, "rate.dat"), 1)
+def spice_period(folder, header, netlist, code):
+    place = model_bench.simulate(os.path.join(folder, f"rate{code}"), header, netlist, 1, "firing", code=code,
+                                 current=LIGHT)
+    times, kick, _ = pixel_params.read_trace(os.path.join(place, "fire.dat"), 2)
     rises = pixel_params.crossings(times, kick, float(os.environ["SIGNOFF_VDD"]) / 2)
     if len(rises) < 3:
-        raise ValueError(f"{folder}: {len(rises)} spikes, 3 needed")
+        raise ValueError(f"{place}: {len(rises)} spikes, 3 needed")
     return rises[2] - rises[1]
 
 
@@ -64,7 +58,7 @@ def main():
         pixel = model_bench.characterise(os.path.join(folder, "pixel"), header, netlist, 1, False, vdd)
         model_bench.extras(os.path.join(folder, "pixel"), header, netlist, 1, vdd, pixel)
         model = model_periods(folder, pixel)
-        spice = {code: spice_rate(folder, header, netlist, code) for code in CODES}
+        spice = {code: spice_period(folder, header, netlist, code) for code in CODES}
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as problem:
         print(f"model_agree: {problem}", file=sys.stderr)
         return 1

@@ -45,15 +45,29 @@ def spice_failure(text):
     return None
 
 
-def characterise(folder, header, netlist, seed, settle, vdd):
+def seeded(folder, header, seed):
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "pixel.sp"), "w") as deck:
-        deck.write(pixel_deck.deck(header, netlist, seed, settle))
-    code, text = run(["ngspice", "-b", "pixel.sp"], folder, "pixel.log", 1800)
-    problem = spice_failure(text) or (f"exit code {code}" if code else None)
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as copy:
+        copy.write(pixel_deck.seeded_header(header, seed))
+    return path
+
+
+def simulate(folder, header, netlist, seed, part, **options):
+    text = pixel_deck.deck(seeded(folder, header, seed), netlist, part, **options)
+    with open(os.path.join(folder, f"{part}.sp"), "w") as deck:
+        deck.write(text)
+    returned, log = run(["ngspice", "-b", f"{part}.sp"], folder, f"{part}.log", 1800)
+    problem = spice_failure(log) or (f"exit code {returned}" if returned else None)
     if problem:
-        raise RuntimeError(f"{folder}/pixel.log: {problem}")
-    return pixel_params.instance(folder, vdd, settle)
+        raise RuntimeError(f"{folder}/{part}.log: {problem}")
+    return folder
+
+
+def characterise(folder, header, netlist, seed, settle, vdd):
+    points = simulate(os.path.join(folder, "points"), header, netlist, seed, "points", settle=settle)
+    firing = simulate(os.path.join(folder, "firing"), header, netlist, seed, "firing")
+    return pixel_params.instance(points, firing, vdd, settle)
 
 
 # instance 0 fires again at another code and at a lower current, for the charge's change with the
@@ -65,16 +79,9 @@ def extras(folder, header, netlist, seed, vdd, found):
     points = [(found["i_fire_na"], found["t_dead_ns"])]
     charges = {}
     for code, current in EXTRA:
-        place = os.path.join(folder, f"extra_{code}_{current * 1e9:g}n")
-        os.makedirs(place, exist_ok=True)
-        with open(os.path.join(place, "pixel.sp"), "w") as deck:
-            deck.write(pixel_deck.deck(header, netlist, seed, False, False, code, current))
-        returned, text = run(["ngspice", "-b", "pixel.sp"], place, "pixel.log", 1800)
-        problem = spice_failure(text) or (f"exit code {returned}" if returned else None)
-        if problem:
-            raise RuntimeError(f"{place}/pixel.log: {problem}")
+        place = simulate(os.path.join(folder, f"firing_{code}_{current * 1e9:g}n"), header, netlist, seed,
+                         "firing", code=code, current=current)
         vthr, period, dead = pixel_params.firing_only(place, vdd)
-        # the same netlist and seed must give the same mismatch draw, which the threshold shows
         if abs(vthr - found["vthr_mv"]) > 1.0:
             raise RuntimeError(f"{place}: threshold {vthr:.2f} mV against {found['vthr_mv']:.2f} mV of the main run")
         membrane = found["gain"][code] * (current * 1e9 + found["i_dark_na"]) - found["i_leak_na"]
@@ -89,11 +96,12 @@ def instances(folder, count):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
+    sample = int(os.environ.get("SIGNOFF_SEED") or 1)
     # Each instance draws its own mismatch from a seed of its own, fixed by the sample's.
-    found = [characterise(os.path.join(folder, f"pixel{index}"), header, netlist, 1000 * sample + index + 1,
-                          index == 0, vdd) for index in range(count)]
-    extras(os.path.join(folder, "pixel0"), header, netlist, 1000 * sample + 1, vdd, found[0])
+    seeds = [INSTANCES * (sample - 1) + index + 1 for index in range(count)]
+    found = [characterise(os.path.join(folder, f"pixel{index}"), header, netlist, seed, index == 0, vdd)
+             for index, seed in enumerate(seeds)]
+    extras(os.path.join(folder, "pixel0"), header, netlist, seeds[0], vdd, found[0])
     return found
 
 

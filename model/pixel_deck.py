@@ -12,14 +12,17 @@ HOLD_BELOW_V = 0.2
 SETTLE_START = 2e-6
 SETTLE_RUN = 240e-6
 
-# The receiver of bench/receiver.spice with an enable, so that the threshold sweep sees no
-# acknowledge, and a count of acknowledges that ends a firing run at the third spike.
+# The receiver of bench/receiver.spice with an enable, so that the operating points and the threshold
+# sweep see no acknowledge, and a count of acknowledges that ends a firing run at the third spike.
+# With the receiver's bridge on req_n the gmin stepping of some operating points moved req_n across
+# the bridge until ngspice gave up on the analog and event-driven alternations, so the bridge sees
+# the supply until the enable rises.
 RECEIVER = """.subckt receiver_counted req_n ack vdd vss enable thrice
 Rpull vdd req_n 100k
 Cline req_n vss 200f
-Aseen [req_n enable] [seen enabled] seen_bridge
-Aack seen ack_delayed ack_delay
-Agate [ack_delayed enabled] ack_digital gate
+Bseen seen_in vss v=v(vdd)+(v(req_n)-v(vdd))*v(enable)/v(vdd)
+Aseen [seen_in] [seen] seen_bridge
+Aack seen ack_digital ack_delay
 Aout [ack_digital] [ack_in] ack_bridge
 Xbuffer ack ack_in vdd vss sg13g2_buf_1
 Aone one tie_high
@@ -34,6 +37,21 @@ Athird [first second] thrice gate
 .model toggle d_jkff(ic=0)
 .ends receiver_counted"""
 
+# The same receiver for the operating points, with no digital part, because event-driven devices in
+# the deck made the dc sweeps fall back to gmin and source stepping at most codes, and one sweep gave
+# up on the analog and event-driven alternations. The deck's netlist is otherwise the same, so a seed
+# draws the same mismatch in both, which the threshold, measured in each, shows.
+QUIET_RECEIVER = """.subckt receiver_counted req_n ack vdd vss enable thrice
+Rpull vdd req_n 100k
+Cline req_n vss 200f
+Xbuffer ack vss vdd vss sg13g2_buf_1
+Rthrice thrice vss 1meg
+.ends receiver_counted"""
+
+FIRED = """* fired passes 0.5 half a microsecond after the third acknowledge, once the third reset has ended
+Athrice [thrice] [fired] fired_bridge
+.model fired_bridge dac_bridge(out_low=0 out_high=1 t_rise=1u t_fall=1n)"""
+
 NETLIST = """* supplies and reference
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -41,14 +59,15 @@ Iref avdd iref 6n
 Rref avdd iref 100G
 Cref iref 0 100f
 
-* The code follows one swept source through kit buffers, so that one dc sweep steps through every
-* code, each operating point continuing from the one before.
-Vcode code 0 16
-Bcode0 code0_in 0 v={dvdd}*(floor(v(code)+0.01)-2*floor(v(code)/2+0.01))
-Bcode1 code1_in 0 v={dvdd}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
-Bcode2 code2_in 0 v={dvdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
-Bcode3 code3_in 0 v={dvdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.01))
-Bcode4 code4_in 0 v={dvdd}*(floor(v(code)/16+0.01)-2*floor(v(code)/32+0.01))
+* The code follows one swept source through kit buffers in Gray order, so that one dc sweep steps
+* through every code with one bit changing at a time and each operating point continues from the one
+* before. Sweep index i gives code i xor i/2.
+Vcode code 0 24
+Bcode0 code0_in 0 v={dvdd}*(floor((v(code)+1.01)/2)-2*floor((v(code)+1.01)/4))
+Bcode1 code1_in 0 v={dvdd}*(floor((v(code)+2.01)/4)-2*floor((v(code)+2.01)/8))
+Bcode2 code2_in 0 v={dvdd}*(floor((v(code)+4.01)/8)-2*floor((v(code)+4.01)/16))
+Bcode3 code3_in 0 v={dvdd}*(floor((v(code)+8.01)/16)-2*floor((v(code)+8.01)/32))
+Bcode4 code4_in 0 v={dvdd}*(floor((v(code)+16.01)/32)-2*floor((v(code)+16.01)/64))
 Xb_code0 code0 code0_in dvdd 0 sg13g2_buf_1
 Xb_code1 code1 code1_in dvdd 0 sg13g2_buf_1
 Xb_code2 code2 code2_in dvdd 0 sg13g2_buf_1
@@ -80,9 +99,6 @@ Xdiode 0 pd dpantenna w=10u l=10u
 Iphoto pd 0 1n
 Xpixel avdd 0 pd ack req_n vbn_starve vrefr code0 code1 code2 code3 code4 macula_pixel
 Xreceiver req_n ack dvdd 0 enable thrice receiver_counted
-* fired passes 0.5 half a microsecond after the third acknowledge, once the third reset has ended
-Athrice [thrice] [fired] fired_bridge
-.model fired_bridge dac_bridge(out_low=0 out_high=1 t_rise=1u t_fall=1n)
 
 * membrane hold
 * Closed for the operating points, where it reads the current into the membrane, and opened 10 ns
@@ -99,26 +115,20 @@ Brelease release 0 v=max(v(release_time),v(release_held))
 .nodeset v(pd)={vdd-0.38}"""
 
 
-def control(settle, full=True, code=16, current=None):
-    current = FIRE if current is None else current
-    lines = [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let high = @vdvdd[dc]",
-        "let analog = @vavdd[dc]",
-        "",
-    ]
-    if full:
-        lines += ["* membrane current at every code at two photocurrents"]
-        for name, photo in (("high", HIGH), ("low", LOW)):
-            lines += [f"alter iphoto dc = {photo:g}", "dc vcode 0 31 1", f"wrdata gain_{name}.dat i(vheld)",
-                      "destroy all"]
-    lines += [
-        f"alter vcode dc = {code}",
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def sweep_index(code):
+    return next(index for index in range(32) if gray(index) == code)
+
+
+def threshold_lines(code, current):
+    return [
+        f"alter vcode dc = {sweep_index(code)}",
+        f"alter iphoto dc = {current:g}",
         "",
         "* threshold on an upward sweep with no acknowledge, coarse and then fine",
-        f"alter iphoto dc = {current:g}",
         "let bottom = 0.35 * analog",
         "let top = 0.95 * analog",
         "let half = analog / 2",
@@ -134,11 +144,19 @@ def control(settle, full=True, code=16, current=None):
         f"let hold_level = threshold - {HOLD_BELOW_V:g}",
         "set hold_level = \"$&hold_level\"",
         "destroy all",
+    ]
+
+
+START = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdvdd[dc]", "let analog = @vavdd[dc]", ""]
+
+
+def points_control(settle):
+    lines = START + ["* membrane current at every code at two photocurrents"]
+    for name, photo in (("high", HIGH), ("low", LOW)):
+        lines += [f"alter iphoto dc = {photo:g}", "dc vcode 0 31 1", f"wrdata gain_{name}.dat i(vheld)", "destroy all"]
+    lines += threshold_lines(16, FIRE) + [
         "let mid = 0.475 * analog",
         "alter vhold dc = $&mid",
-    ]
-    if full:
-        lines += [
         "",
         "* reference into pd, against the dark pixel",
         f"alter iphoto dc = {DARK:g}",
@@ -151,93 +169,66 @@ def control(settle, full=True, code=16, current=None):
         "wrdata reference_selected.dat i(vheld)",
         "destroy all",
         "alter vsel_held dc = 0",
-        "alter vref_en dc = 0",
     ]
-    lines += [
+    if settle:
+        lines += [
+            "",
+            "* settling of the mirror output from dark, membrane held",
+            "* Gear, because trap rings in the current of the held membrane's capacitance at the long steps.",
+            "option abstol=1e-15 chgtol=1e-16 method=gear itl4=100",
+            "alter vsel_run dc = 1",
+            f"tran 50n {SETTLE_RUN:g} 0 500n",
+            "wrdata settle.dat i(vheld)",
+        ]
+    return lines + [".endc"]
+
+
+def firing_control(code, current):
+    return START + threshold_lines(code, current) + [
         "",
         "* firing from the hold, three spikes",
         "option abstol=1e-15 chgtol=1e-16 method=trap itl4=100",
-        f"alter iphoto dc = {current:g}",
         "alter vhold dc = $hold_level",
         "alter venable dc = $&high",
         "alter vrelease_held dc = 0",
         "stop when v(fired) > 0.5",
         f"tran 2n {60e-6 * FIRE / current:g} 0 {50e-9 * FIRE / current:g}",
         "wrdata fire.dat v(xpixel.kick) v(xpixel.vmem)",
-        "delete all",
-        "destroy all",
-    ]
-    # The settling run comes last, because the receiver's digital parts do not work in a second
-    # transient of the same run, and the settling run needs no acknowledge.
-    if settle:
-        lines += [
-            "",
-            "* settling of the mirror output from dark, membrane held",
-            "alter vrelease_held dc = 1",
-            "alter venable dc = 0",
-            "alter vhold dc = $&mid",
-            "alter vcode dc = 16",
-            f"alter iphoto dc = {DARK:g}",
-            "alter vref_en dc = $&high",
-            "alter vsel_run dc = 1",
-            f"tran 50n {SETTLE_RUN:g} 0 500n",
-            "wrdata settle.dat i(vheld)",
-        ]
-    lines += [".endc"]
-    return lines
-
-
-def deck(header, netlist, seed, settle, full=True, code=16, current=None):
-    stdcells = os.path.expandvars(STDCELLS)
-    files = [header, netlist, stdcells] + [os.path.join(ROOT, path) for path in
-                                           ("ip/macula_bias.spice", "ip/macula_refsel.spice", "bench/row_load.spice")]
-    lines = ["macula-trim pixel characterisation for the row model"]
-    lines += [f".include {path}" for path in files]
-    # Each instance runs as its own deck, because no operating point of a deck with two or more pixel
-    # fixtures converged without the transient fallback. The seed gives each its own mismatch draw.
-    lines += [f".option seed={seed}", "", RECEIVER, "", NETLIST, ""] + control(settle, full, code, current)
-    lines += [".end", ""]
-    return "\n".join(lines)
-
-
-def rate_control(code, current):
-    return [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let high = @vdvdd[dc]",
-        "let analog = @vavdd[dc]",
-        f"alter vcode dc = {code}",
-        f"alter iphoto dc = {current:g}",
-        "",
-        "* threshold on an upward sweep with no acknowledge, to place the hold under it",
-        "let bottom = 0.35 * analog",
-        "let top = 0.95 * analog",
-        "let half = analog / 2",
-        "dc vhold $&bottom $&top 10m",
-        "meas dc coarse when v(xpixel.vout)=$&half rise=1",
-        f"let hold_level = coarse - {HOLD_BELOW_V:g}",
-        "set hold_level = \"$&hold_level\"",
-        "destroy all",
-        "",
-        "* firing from the hold, three spikes",
-        "option abstol=1e-15 chgtol=1e-16 method=trap itl4=100",
-        "alter vhold dc = $hold_level",
-        "alter venable dc = $&high",
-        "alter vrelease_held dc = 0",
-        "stop when v(fired) > 0.5",
-        "tran 20n 400u 0 200n",
-        "wrdata rate.dat v(xpixel.kick)",
         ".endc",
     ]
 
 
-def rate_deck(header, netlist, code, current):
-    """The pixel's steady rate at a code and photocurrent, by transient."""
+def seeded_header(header, seed):
+    """The configuration's header with another seed. Each instance runs as its own deck, because no
+    operating point of a deck with two or more pixel fixtures converged without the transient
+    fallback, and a second seed option in the deck is not honoured by ngspice. Seeds of a thousand and
+    more gave nearly equal draws, so the seeds are kept small."""
+    with open(header) as handle:
+        text = handle.read()
+    lines = text.splitlines()
+    options = [index for index, line in enumerate(lines) if line.startswith(".option") and " seed=" in f" {line}"]
+    if len(options) != 1:
+        raise ValueError(f"{header}: {len(options)} option lines with a seed, expected 1")
+    words = lines[options[0]].split()
+    lines[options[0]] = " ".join(f"seed={seed}" if word.startswith("seed=") else word for word in words)
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, part, settle=False, code=16, current=FIRE):
+    """One of the two decks of an instance: "points" (operating points, threshold, reference and the
+    settling) or "firing" (threshold and three spikes from a hold)."""
     stdcells = os.path.expandvars(STDCELLS)
     files = [header, netlist, stdcells] + [os.path.join(ROOT, path) for path in
                                            ("ip/macula_bias.spice", "ip/macula_refsel.spice", "bench/row_load.spice")]
-    lines = [f"macula-trim pixel rate at code {code} for the model agreement"]
+    lines = [f"macula-trim pixel {part} for the row model"]
     lines += [f".include {path}" for path in files]
-    lines += ["", RECEIVER, "", NETLIST, ""] + rate_control(code, current) + [".end", ""]
-    return "\n".join(lines)
+    if part == "points":
+        lines += ["", QUIET_RECEIVER, "", NETLIST, ""] + points_control(settle)
+    else:
+        lines += ["", RECEIVER, "", NETLIST, FIRED, ""] + firing_control(code, current)
+    return "\n".join(lines + [".end", ""])
+
+
+def rate_deck(header, netlist, code, current):
+    """The pixel's steady rate at a code and photocurrent, by transient: the firing deck."""
+    return deck(header, netlist, "firing", code=code, current=current)

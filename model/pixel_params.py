@@ -53,7 +53,7 @@ def dark_and_leak(slopes, offsets):
     mean_slope = sum(slopes) / count
     mean_offset = sum(offsets) / count
     spread = sum((slope - mean_slope) ** 2 for slope in slopes)
-    if spread <= 0:
+    if spread <= 1e-12 * count * mean_slope ** 2:
         raise ValueError("the gain does not change with the code")
     dark = sum((slope - mean_slope) * (offset - mean_offset) for slope, offset in zip(slopes, offsets)) / spread
     leak = dark * mean_slope - mean_offset
@@ -160,47 +160,53 @@ def settle_time(times, ratios, start):
     return last_outside - start
 
 
-def instance(folder, vdd, settled):
-    """Parameters of the pixel characterised in the folder, in nA, ns and fC."""
-    path = lambda name: f"{folder}/{name}"
-    codes_high, high = read_trace(path("gain_high.dat"), 1)
-    codes_low, low = read_trace(path("gain_low.dat"), 1)
-    if codes_high != [float(code) for code in range(CODES)] or codes_low != codes_high:
-        raise ValueError(f"{folder}: the gain records do not hold codes 0 to 31 in order")
-    from pixel_deck import HIGH, LOW, DARK, FIRE, SETTLE_START
+def instance(points, firing, vdd, settled):
+    """Parameters of a pixel from its two decks' folders, in nA, ns and fC."""
+    from pixel_deck import HIGH, LOW, DARK, FIRE, SETTLE_START, gray
+    records = []
+    for name in ("gain_low.dat", "gain_high.dat"):
+        indices, currents = read_trace(f"{points}/{name}", 1)
+        if indices != [float(index) for index in range(CODES)]:
+            raise ValueError(f"{points}/{name}: the sweep does not hold its 32 codes in order")
+        by_code = [0.0] * CODES
+        for index, current in enumerate(currents):
+            by_code[gray(index)] = current
+        records.append(by_code)
+    low, high = records
     slopes, offsets = zip(*(mirror([(LOW, at_low), (HIGH, at_high)]) for at_low, at_high in zip(low, high)))
     dark, leak, residual = dark_and_leak(slopes, offsets)
 
-    levels, outputs = read_trace(path("threshold.dat"), 1)
+    levels, outputs = read_trace(f"{points}/threshold.dat", 1)
     vthr = threshold(levels, outputs, vdd / 2)
 
     reference = []
     for name in ("reference_dark.dat", "reference_selected.dat"):
-        trace = read_trace(path(name), 1)
+        trace = read_trace(f"{points}/{name}", 1)
         if len(trace[1]) != 1:
-            raise ValueError(f"{folder}/{name}: {len(trace[1])} points, expected one operating point")
+            raise ValueError(f"{points}/{name}: {len(trace[1])} points, expected one operating point")
         reference.append(trace[1][0])
     i_ref = (reference[1] - reference[0]) / slopes[16]
 
-    times, kick, membrane = read_trace(path("fire.dat"), 2)
-    period, dead, first = firing(times, kick, membrane, vthr, vdd / 2)
+    fired_vthr, period, dead = firing_only(firing, vdd)
+    # the same netlist and seed must give the same mismatch draw in both decks, which the threshold shows
+    if abs(fired_vthr - vthr * 1e3) > 0.5:
+        raise ValueError(f"{firing}: threshold {fired_vthr:.2f} mV against {vthr * 1e3:.2f} mV of {points}")
     current = slopes[16] * (FIRE + dark) - leak
     figures = {
-        "gain": [slope for slope in slopes],
+        "gain": list(slopes),
         "i_fire_na": current * 1e9,
         "i_dark_na": dark * 1e9,
         "i_leak_na": leak * 1e9,
         "offset_residual_pa": residual * 1e12,
         "vthr_mv": vthr * 1e3,
         "i_ref_na": i_ref * 1e9,
-        "period_ns": period * 1e9,
-        "first_period_ns": first * 1e9,
-        "t_dead_ns": dead * 1e9,
-        "q_fc": current * (period - dead) * 1e15,
+        "period_ns": period,
+        "t_dead_ns": dead,
+        "q_fc": current * (period - dead) * 1e6,
     }
 
     if settled:
-        times, output = read_trace(path("settle.dat"), 1)
+        times, output = read_trace(f"{points}/settle.dat", 1)
         ratios = [value / reference[1] for value in output]
         tau, half = logit_fit(times, ratios, SETTLE_START)
         final = i_ref + DARK + dark
