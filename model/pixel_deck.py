@@ -9,6 +9,7 @@ LOW = 1e-9
 HIGH = 6e-9
 FIRE = 6e-9
 HOLD_BELOW_V = 0.2
+MID_BELOW_V = 0.15
 SETTLE_START = 2e-6
 SETTLE_RUN = 240e-6
 
@@ -84,7 +85,11 @@ Vref_en ref_en_in 0 0
 Xb_ref_en ref_en ref_en_in dvdd 0 sg13g2_buf_1
 Vlow low_in 0 0
 Xb_low low low_in dvdd 0 sg13g2_buf_1
-Venable enable 0 0
+* The receiver's enable rises 6 ns into a run, after its operating point, so that the point's gmin
+* stepping sees no event-driven device move.
+Venable_level enable_level 0 0
+Venable_time enable_time 0 pwl(0 0 5n 0 6n 1)
+Benable enable 0 v=v(enable_level)*v(enable_time)
 
 * bias and selector with the loads of seven further pixels, as in pixel_rate
 Xbias avdd 0 iref vbn iref vbn_starve vrefr macula_bias
@@ -140,10 +145,12 @@ def threshold_lines(code, current):
         "destroy all",
         "dc vhold $&bottom $&top 0.5m",
         "wrdata threshold.dat v(xpixel.vout)",
-        "meas dc threshold when v(xpixel.vout)=$&half rise=1",
+        "meas dc found when v(xpixel.vout)=$&half rise=1",
+        "set found = \"$&found\"",
+        "destroy all",
+        "let threshold = $found",
         f"let hold_level = threshold - {HOLD_BELOW_V:g}",
         "set hold_level = \"$&hold_level\"",
-        "destroy all",
     ]
 
 
@@ -151,12 +158,20 @@ START = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdvdd
 
 
 def points_control(settle):
-    lines = START + ["* membrane current at every code at two photocurrents"]
+    # The membrane is held 150 mV under its threshold, near the middle of its ramp at every corner and
+    # under the band in which an operating point can come up latched. A level fixed to the supply lay
+    # under the ramp at ff, where the membrane's leakage grows with its voltage.
+    lines = START + threshold_lines(16, FIRE) + [
+        f"let mid = threshold - {MID_BELOW_V:g}",
+        "alter vhold dc = $&mid",
+        "echo \"# held $&mid\" > held.dat",
+        "",
+        "* membrane current at every code at two photocurrents",
+    ]
     for name, photo in (("high", HIGH), ("low", LOW)):
         lines += [f"alter iphoto dc = {photo:g}", "dc vcode 0 31 1", f"wrdata gain_{name}.dat i(vheld)", "destroy all"]
-    lines += threshold_lines(16, FIRE) + [
-        "let mid = 0.475 * analog",
-        "alter vhold dc = $&mid",
+    lines += [
+        f"alter vcode dc = {sweep_index(16)}",
         "",
         "* reference into pd, against the dark pixel",
         f"alter iphoto dc = {DARK:g}",
@@ -189,7 +204,7 @@ def firing_control(code, current):
         "* firing from the hold, three spikes",
         "option abstol=1e-15 chgtol=1e-16 method=trap itl4=100",
         "alter vhold dc = $hold_level",
-        "alter venable dc = $&high",
+        "alter venable_level dc = $&high",
         "alter vrelease_held dc = 0",
         "stop when v(fired) > 0.5",
         f"tran 2n {60e-6 * FIRE / current:g} 0 {50e-9 * FIRE / current:g}",
