@@ -9,7 +9,6 @@ LOW = 1e-9
 HIGH = 6e-9
 FIRE = 6e-9
 HOLD_BELOW_V = 0.2
-MID_BELOW_V = 0.15
 SETTLE_START = 2e-6
 SETTLE_RUN = 240e-6
 
@@ -108,7 +107,12 @@ Xreceiver req_n ack dvdd 0 enable thrice receiver_counted
 * membrane hold
 * Closed for the operating points, where it reads the current into the membrane, and opened 10 ns
 * into the firing runs. pixel_rate's hold has the same switch.
-Vhold hold 0 {0.475*vdd}
+* A threshold sweep runs trip from 0 to twice the span, so that the hold rises by the span and falls
+* back, and the next operating point starts from an unlatched pixel.
+Vhold hold_set 0 {0.475*vdd}
+Vspan span 0 0
+Vtrip trip 0 0
+Bhold_trip hold hold_set v=v(span)-abs(v(span)-v(trip))
 Vheld held hold 0
 Shold xpixel.vmem held release 0 hold
 Vrelease_time release_time 0 pwl(0 1 10n 1 11n 0)
@@ -133,24 +137,32 @@ def threshold_lines(code, current):
         f"alter vcode dc = {sweep_index(code)}",
         f"alter iphoto dc = {current:g}",
         "",
-        "* threshold on an upward sweep with no acknowledge, coarse and then fine",
-        "let bottom = 0.35 * analog",
-        "let top = 0.95 * analog",
+        "* threshold on a sweep up and back down with no acknowledge, coarse and then fine",
         "let half = analog / 2",
-        "dc vhold $&bottom $&top 10m",
+        "let bottom = 0.35 * analog",
+        "let reach = 0.6 * analog",
+        "let turn = 2 * reach",
+        "alter vhold dc = $&bottom",
+        "alter vspan dc = $&reach",
+        "dc vtrip 0 $&turn 10m",
         "meas dc coarse when v(xpixel.vout)=$&half rise=1",
         "* The fine sweep starts under the band in which a fresh operating point can come up latched.",
-        "let bottom = coarse - 0.16",
-        "let top = coarse + 0.005",
+        "let fine_bottom = bottom + coarse - 0.16",
+        "set fine_bottom = \"$&fine_bottom\"",
         "destroy all",
-        "dc vhold $&bottom $&top 0.5m",
+        "alter vhold dc = $fine_bottom",
+        "alter vspan dc = 0.175",
+        "dc vtrip 0 0.35 0.5m",
         "wrdata threshold.dat v(xpixel.vout)",
         "meas dc found when v(xpixel.vout)=$&half rise=1",
+        "let found = $fine_bottom + found",
         "set found = \"$&found\"",
         "destroy all",
+        "alter vspan dc = 0",
         "let threshold = $found",
         f"let hold_level = threshold - {HOLD_BELOW_V:g}",
         "set hold_level = \"$&hold_level\"",
+        "echo \"# bottom $fine_bottom\" > threshold_bottom.dat",
     ]
 
 
@@ -158,37 +170,44 @@ START = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdvdd
 
 
 def points_control(settle):
-    # The membrane is held 150 mV under its threshold, near the middle of its ramp at every corner and
-    # under the band in which an operating point can come up latched. A level fixed to the supply lay
-    # under the ramp at ff, where the membrane's leakage grows with its voltage.
+    # ngspice starts each analysis from the last solution, and a fresh operating point of the pixel
+    # fell back to the transient op now and then, so every sweep below starts exactly where the one
+    # before ended. The membrane stays at the fine threshold sweep's bottom, 150 to 170 mV under the
+    # threshold, near the middle of its ramp at every corner and under the band in which the pixel can
+    # latch. A level fixed to the supply lay under the ramp at ff, where the membrane's leakage grows
+    # with its voltage.
     lines = START + threshold_lines(16, FIRE) + [
-        f"let mid = threshold - {MID_BELOW_V:g}",
-        "alter vhold dc = $&mid",
-        "echo \"# held $&mid\" > held.dat",
+        "echo \"# held $fine_bottom\" > held.dat",
         "",
-        "* membrane current at every code at two photocurrents",
-    ]
-    for name, photo in (("high", HIGH), ("low", LOW)):
-        lines += [f"alter iphoto dc = {photo:g}", "dc vcode 0 31 1", f"wrdata gain_{name}.dat i(vheld)", "destroy all"]
-    lines += [
-        f"alter vcode dc = {sweep_index(16)}",
+        "* membrane current at every code, down the codes at 6 nA and up them at 1 nA",
+        f"dc vcode 31 0 -1",
+        "wrdata gain_high.dat i(vheld)",
+        "destroy all",
+        "alter vcode dc = 0",
+        f"dc iphoto {HIGH:g} {LOW:g} {(LOW - HIGH) / 10:g}",
+        "destroy all",
+        f"alter iphoto dc = {LOW:g}",
+        "dc vcode 0 31 1",
+        "wrdata gain_low.dat i(vheld)",
+        "destroy all",
+        "alter vcode dc = 31",
         "",
-        "* reference into pd, against the dark pixel",
-        f"alter iphoto dc = {DARK:g}",
+        "* reference into pd at 1 nA, the selector's gate rising",
         "alter vref_en dc = $&high",
-        "op",
-        "wrdata reference_dark.dat i(vheld)",
+        "dc vsel_held 0 1 0.05",
+        "wrdata reference.dat i(vheld)",
         "destroy all",
-        "alter vsel_held dc = 1",
-        "op",
-        "wrdata reference_selected.dat i(vheld)",
-        "destroy all",
-        "alter vsel_held dc = 0",
     ]
     if settle:
         lines += [
             "",
             "* settling of the mirror output from dark, membrane held",
+            "dc vsel_held 1 0 -0.05",
+            "destroy all",
+            "alter vsel_held dc = 0",
+            f"dc iphoto {LOW:g} {DARK:g} {(DARK - LOW) / 20:g}",
+            "destroy all",
+            f"alter iphoto dc = {DARK:g}",
             "* Gear, because trap rings in the current of the held membrane's capacitance at the long steps.",
             "option abstol=1e-15 chgtol=1e-16 method=gear itl4=100",
             "alter vsel_run dc = 1",

@@ -110,6 +110,24 @@ def threshold(levels, outputs, half):
     return found[0]
 
 
+def read_threshold(folder, half):
+    """Threshold from the fine sweep, whose scale is the rise above the sweep's bottom up to the turn
+    and back down; the rising half counts."""
+    with open(f"{folder}/threshold_bottom.dat") as handle:
+        fields = handle.read().split()
+    try:
+        if len(fields) != 3 or fields[:2] != ["#", "bottom"]:
+            raise ValueError
+        bottom = float(fields[2])
+    except ValueError:
+        raise ValueError(f"{folder}/threshold_bottom.dat: unreadable") from None
+    trips, outputs = read_trace(f"{folder}/threshold.dat", 1)
+    turn = max(range(len(trips)), key=lambda index: trips[index])
+    if turn == 0:
+        raise ValueError(f"{folder}/threshold.dat: the sweep does not rise")
+    return bottom + threshold(trips[:turn + 1], outputs[:turn + 1], half)
+
+
 def firing(times, kick, membrane, vthr, half):
     """Steady period and dead time from the third spike after release: period from the second kick to
     the third, dead time from the membrane crossing the threshold before the third kick to the end of
@@ -164,28 +182,25 @@ def instance(points, firing, vdd, settled):
     """Parameters of a pixel from its two decks' folders, in nA, ns and fC."""
     from pixel_deck import HIGH, LOW, DARK, FIRE, SETTLE_START, gray
     records = []
-    for name in ("gain_low.dat", "gain_high.dat"):
+    for name, order in (("gain_low.dat", range(CODES)), ("gain_high.dat", range(CODES - 1, -1, -1))):
         indices, currents = read_trace(f"{points}/{name}", 1)
-        if indices != [float(index) for index in range(CODES)]:
+        if indices != [float(index) for index in order]:
             raise ValueError(f"{points}/{name}: the sweep does not hold its 32 codes in order")
         by_code = [0.0] * CODES
-        for index, current in enumerate(currents):
-            by_code[gray(index)] = current
+        for index, current in zip(indices, currents):
+            by_code[gray(int(index))] = current
         records.append(by_code)
     low, high = records
     slopes, offsets = zip(*(mirror([(LOW, at_low), (HIGH, at_high)]) for at_low, at_high in zip(low, high)))
     dark, leak, residual = dark_and_leak(slopes, offsets)
 
-    levels, outputs = read_trace(f"{points}/threshold.dat", 1)
-    vthr = threshold(levels, outputs, vdd / 2)
+    vthr = read_threshold(points, vdd / 2)
 
-    reference = []
-    for name in ("reference_dark.dat", "reference_selected.dat"):
-        trace = read_trace(f"{points}/{name}", 1)
-        if len(trace[1]) != 1:
-            raise ValueError(f"{points}/{name}: {len(trace[1])} points, expected one operating point")
-        reference.append(trace[1][0])
-    i_ref = (reference[1] - reference[0]) / slopes[16]
+    steps, selecting = read_trace(f"{points}/reference.dat", 1)
+    if len(steps) < 2 or steps[0] != 0.0 or steps[-1] != 1.0:
+        raise ValueError(f"{points}/reference.dat: the selection sweep does not run from 0 to 1")
+    unselected, selected = selecting[0], selecting[-1]
+    i_ref = (selected - unselected) / slopes[16]
 
     fired_vthr, period, dead = firing_only(firing, vdd)
     # the same netlist and seed must give the same mismatch draw in both decks, which the threshold shows
@@ -207,7 +222,9 @@ def instance(points, firing, vdd, settled):
 
     if settled:
         times, output = read_trace(f"{points}/settle.dat", 1)
-        ratios = [value / reference[1] for value in output]
+        # the settled output is the selected one less the 1 nA that the selection was measured at
+        final_output = selected - slopes[16] * (LOW - DARK)
+        ratios = [value / final_output for value in output]
         tau, half = logit_fit(times, ratios, SETTLE_START)
         final = i_ref + DARK + dark
         figures.update({
@@ -222,8 +239,7 @@ def instance(points, firing, vdd, settled):
 
 def firing_only(folder, vdd):
     """Threshold, steady period and dead time of a firing run without the operating points."""
-    levels, outputs = read_trace(f"{folder}/threshold.dat", 1)
-    vthr = threshold(levels, outputs, vdd / 2)
+    vthr = read_threshold(folder, vdd / 2)
     times, kick, membrane = read_trace(f"{folder}/fire.dat", 2)
     period, dead, _ = firing(times, kick, membrane, vthr, vdd / 2)
     return vthr * 1e3, period * 1e9, dead * 1e9
