@@ -9,6 +9,9 @@ LOW = 1e-9
 HIGH = 6e-9
 FIRE = 6e-9
 HOLD_BELOW_V = 0.2
+MID_AT_NOMINAL = 0.678
+MID_SLOPE = 1.65
+NOMINAL_VDD = 1.2
 SETTLE_START = 2e-6
 SETTLE_RUN = 240e-6
 
@@ -107,12 +110,7 @@ Xreceiver req_n ack dvdd 0 enable thrice receiver_counted
 * membrane hold
 * Closed for the operating points, where it reads the current into the membrane, and opened 10 ns
 * into the firing runs. pixel_rate's hold has the same switch.
-* A threshold sweep runs trip from 0 to twice the span, so that the hold rises by the span and falls
-* back, and the next operating point starts from an unlatched pixel.
-Vhold hold_set 0 {0.475*vdd}
-Vspan span 0 0
-Vtrip trip 0 0
-Bhold_trip hold hold_set v=v(span)-abs(v(span)-v(trip))
+Vhold hold 0 {0.475*vdd}
 Vheld held hold 0
 Shold xpixel.vmem held release 0 hold
 Vrelease_time release_time 0 pwl(0 1 10n 1 11n 0)
@@ -120,8 +118,10 @@ Vrelease_held release_held 0 1
 Brelease release 0 v=max(v(release_time),v(release_held))
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
-* Without a starting guess on pd the operating point search fails at ss.
-.nodeset v(pd)={vdd-0.38}"""
+* Without a starting guess on pd the operating point search fails at ss. The guesses on the firing
+* path keep the search away from the latched state, with which operating points fell back to the
+* transient op now and then.
+.nodeset v(pd)={vdd-0.38} v(xpixel.vout)=0 v(xpixel.kick)=0 v(req_n)={dvdd}"""
 
 
 def gray(index):
@@ -137,50 +137,48 @@ def threshold_lines(code, current):
         f"alter vcode dc = {sweep_index(code)}",
         f"alter iphoto dc = {current:g}",
         "",
-        "* threshold on a sweep up and back down with no acknowledge, coarse and then fine",
+        "* threshold on an upward sweep with no acknowledge, coarse and then fine",
         "let half = analog / 2",
         "let bottom = 0.35 * analog",
-        "let reach = 0.6 * analog",
-        "let turn = 2 * reach",
-        "alter vhold dc = $&bottom",
-        "alter vspan dc = $&reach",
-        "dc vtrip 0 $&turn 10m",
+        "let top = 0.95 * analog",
+        "dc vhold $&bottom $&top 10m",
         "meas dc coarse when v(xpixel.vout)=$&half rise=1",
         "* The fine sweep starts under the band in which a fresh operating point can come up latched.",
-        "let fine_bottom = bottom + coarse - 0.16",
+        "let fine_bottom = coarse - 0.16",
+        "let fine_top = coarse + 0.015",
         "set fine_bottom = \"$&fine_bottom\"",
+        "set fine_top = \"$&fine_top\"",
         "destroy all",
-        "alter vhold dc = $fine_bottom",
-        "alter vspan dc = 0.175",
-        "dc vtrip 0 0.35 0.5m",
+        "dc vhold $fine_bottom $fine_top 0.5m",
         "wrdata threshold.dat v(xpixel.vout)",
         "meas dc found when v(xpixel.vout)=$&half rise=1",
-        "let found = $fine_bottom + found",
         "set found = \"$&found\"",
         "destroy all",
-        "alter vspan dc = 0",
         "let threshold = $found",
         f"let hold_level = threshold - {HOLD_BELOW_V:g}",
         "set hold_level = \"$&hold_level\"",
-        "echo \"# bottom $fine_bottom\" > threshold_bottom.dat",
     ]
 
 
-START = [".control", "set wr_singlescale", "set wr_vecnames", "let high = @vdvdd[dc]", "let analog = @vavdd[dc]", ""]
+# The operating points take a current tolerance of 1 pA, a thousandth of the smallest current that they
+# measure, because with the configuration's 100 fA their Newton iterations failed now and then.
+START = [".control", "set wr_singlescale", "set wr_vecnames", "option abstol=1e-12", "let high = @vdvdd[dc]",
+         "let analog = @vavdd[dc]", ""]
 
 
 def points_control(settle):
-    # ngspice starts each analysis from the last solution, and a fresh operating point of the pixel
-    # fell back to the transient op now and then, so every sweep below starts exactly where the one
-    # before ended. The membrane stays at the fine threshold sweep's bottom, 150 to 170 mV under the
-    # threshold, near the middle of its ramp at every corner and under the band in which the pixel can
-    # latch. A level fixed to the supply lay under the ramp at ff, where the membrane's leakage grows
-    # with its voltage.
-    lines = START + threshold_lines(16, FIRE) + [
-        "echo \"# held $fine_bottom\" > held.dat",
+    # The membrane is held near the middle of its ramp, 150 mV under a threshold that follows the
+    # supply as the threshold of the nominal pixel does over the corners (828, 644 and 1041 mV at
+    # 1.2, 1.08 and 1.32 V). A level of 0.475 of the supply lay under the ramp at ff, where the
+    # membrane's leakage grows with its voltage.
+    lines = START + [
+        f"let mid = {MID_AT_NOMINAL:g} + {MID_SLOPE:g} * (analog - {NOMINAL_VDD:g})",
+        "alter vhold dc = $&mid",
+        "echo \"# held $&mid\" > held.dat",
         "",
         "* membrane current at every code, down the codes at 6 nA and up them at 1 nA",
-        f"dc vcode 31 0 -1",
+        f"alter iphoto dc = {HIGH:g}",
+        "dc vcode 31 0 -1",
         "wrdata gain_high.dat i(vheld)",
         "destroy all",
         "alter vcode dc = 0",
@@ -197,15 +195,15 @@ def points_control(settle):
         "dc vsel_held 0 1 0.05",
         "wrdata reference.dat i(vheld)",
         "destroy all",
-    ]
+        "alter vref_en dc = 0",
+    ] + threshold_lines(16, FIRE)
     if settle:
         lines += [
             "",
             "* settling of the mirror output from dark, membrane held",
-            "dc vsel_held 1 0 -0.05",
-            "destroy all",
-            "alter vsel_held dc = 0",
-            f"dc iphoto {LOW:g} {DARK:g} {(DARK - LOW) / 20:g}",
+            "alter vhold dc = $&mid",
+            "alter vref_en dc = $&high",
+            f"dc iphoto {FIRE:g} {DARK:g} {(DARK - FIRE) / 30:g}",
             "destroy all",
             f"alter iphoto dc = {DARK:g}",
             "* Gear, because trap rings in the current of the held membrane's capacitance at the long steps.",

@@ -111,21 +111,9 @@ def threshold(levels, outputs, half):
 
 
 def read_threshold(folder, half):
-    """Threshold from the fine sweep, whose scale is the rise above the sweep's bottom up to the turn
-    and back down; the rising half counts."""
-    with open(f"{folder}/threshold_bottom.dat") as handle:
-        fields = handle.read().split()
-    try:
-        if len(fields) != 3 or fields[:2] != ["#", "bottom"]:
-            raise ValueError
-        bottom = float(fields[2])
-    except ValueError:
-        raise ValueError(f"{folder}/threshold_bottom.dat: unreadable") from None
-    trips, outputs = read_trace(f"{folder}/threshold.dat", 1)
-    turn = max(range(len(trips)), key=lambda index: trips[index])
-    if turn == 0:
-        raise ValueError(f"{folder}/threshold.dat: the sweep does not rise")
-    return bottom + threshold(trips[:turn + 1], outputs[:turn + 1], half)
+    """Threshold from the fine sweep's record."""
+    levels, outputs = read_trace(f"{folder}/threshold.dat", 1)
+    return threshold(levels, outputs, half)
 
 
 def firing(times, kick, membrane, vthr, half):
