@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module macula_row_model #(
-    parameter int SETTLE = 480
+    parameter int SETTLE = 1300  // macula_cal's own
 ) (
     input  logic        clk,
     input  logic        rst_n,

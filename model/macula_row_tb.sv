@@ -13,19 +13,22 @@ module macula_row_tb #(
     parameter int ROWS = 200
 );
 
-    localparam real RESET_NS = 50000.0;
+    localparam real CLOCK_NS = 100.0;
     localparam real LIMIT_NS = 5000000.0;
     localparam real LIGHT_NA = 1.0;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
 
-    always #50 clk = ~clk;
+    always #(CLOCK_NS / 2) clk = ~clk;
 
-    // reset with an edge, held 50 us after the reference is present
+    // reset with an edge, held as long as a selection waits, as the integration rule asks
+    real reset_ns;
+
     initial begin
+        reset_ns = rows[0].row.calibration.SETTLE * CLOCK_NS;
         #10 rst_n = 1'b0;
-        #(RESET_NS) rst_n = 1'b1;
+        #(reset_ns) rst_n = 1'b1;
     end
 
     int finished = 0;
@@ -142,7 +145,7 @@ module macula_row_tb #(
             for (int p = 0; p < 8; p++)
                 codes = {codes, $sformatf(" %0d", trim[5 * p +: 5])};
             $display("row %0d done_ns %.1f codes%s trimmed%s mid%s reference%s reference_mid%s", r,
-                     done === 1'b1 ? $realtime - RESET_NS - 10.0 : -1.0, codes, periods(0, 0), periods(0, 1),
+                     done === 1'b1 ? $realtime - reset_ns - 10.0 : -1.0, codes, periods(0, 0), periods(0, 1),
                      periods(1, 0), periods(1, 1));
             finished++;
         end

@@ -5,8 +5,11 @@
 // adds 19% (first count 238 against 200 settled at ss) and mismatch 8% (slowest of the untrimmed
 // samples at ss), so 10.1 us or 101 cycles. 400 cycles is about four times that, and a dead
 // pixel's five trials cost 200 us against about 115 us of measurement for a live pixel at tt.
+// SETTLE covers the mirror output's settling from dark to within 0.3% after a selection. The slowest
+// measured is 112.5 us at tt (model bench on the extracted pixel; 100.6 us at ff), so 1300 cycles
+// (130 us) leave a margin of 15%. A reset at power-up must last as long.
 module macula_cal #(
-    parameter int SETTLE   = 480,
+    parameter int SETTLE   = 1300,
     parameter int WATCHDOG = 400
 ) (
     input  logic        clk,

@@ -43,7 +43,6 @@ module macula_row_tb;
 
     localparam real CLOCK_PERIOD = 100.0;
     localparam real PULSE        = 40.0;
-    localparam real RESET_NS     = 50_000.0;
     localparam real CAL_LIMIT_NS = 1.5e6;
     localparam real ERROR_LIMIT  = 0.045;
     localparam int  DONE_CYCLES  = 40_000;
@@ -92,6 +91,7 @@ module macula_row_tb;
     int    seed;
     int    failures = 0;
     int    settle_cycles;
+    real   reset_ns;
     string case_name;
 
     function automatic real normal();
@@ -331,6 +331,8 @@ module macula_row_tb;
         #1;
         `PIXELS(READ_NOMINAL)
         settle_cycles = row.calibration.SETTLE;
+        // the integration rule holds reset for as long as a selection waits
+        reset_ns = settle_cycles * CLOCK_PERIOD;
         target = $rtoi(4.0 * row.pixel0.period_ns(nominal_ref + nominal_dark, 16) / CLOCK_PERIOD + 0.5);
         $display("target %0d counts, SETTLE %0d cycles", target, settle_cycles);
 
@@ -339,7 +341,7 @@ module macula_row_tb;
             case_name = $sformatf("row %0d", r);
             draw_row(1000 + r);
             apply_row();
-            calibrate(RESET_NS, finished);
+            calibrate(reset_ns, finished);
             if (finished) begin
                 check_periods();
                 if (r == 0)
@@ -347,9 +349,9 @@ module macula_row_tb;
             end
         end
 
-        // recalibration from done with the shortest reset
+        // recalibration from done with the shortest reset the rule allows
         case_name = "recalibration";
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         if (finished)
             check_periods();
 
@@ -358,7 +360,7 @@ module macula_row_tb;
         draw_row(2000);
         apply_row();
         lit_unselected = 1'b1;
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         lit_unselected = 1'b0;
         for (int p = 0; p < 8; p++)
             i_photo[p] = 0.0;
@@ -371,7 +373,7 @@ module macula_row_tb;
         draw_row(3000);
         apply_row();
         paired = 1'b1;
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         paired = 1'b0;
         if (finished)
             check_periods();
@@ -386,7 +388,7 @@ module macula_row_tb;
             edge_requests(3, (target - 8) / 4);
             edge_requests(6, (target + 7) / 4);
         join_none
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         if (finished) begin
             if (trim[15 +: 5] !== 5'd0)
                 miss($sformatf("pixel 3, faster than the target at every code, ends at code %0d", trim[15 +: 5]));
@@ -400,7 +402,7 @@ module macula_row_tb;
         draw_row(5000);
         dead[4] = 1'b1;
         apply_row();
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         if (finished) begin
             check_periods(4);
             if (trim[20 +: 5] !== 5'd31)
@@ -417,7 +419,7 @@ module macula_row_tb;
         draw_row(6000);
         stuck[2] = 1'b1;
         apply_row();
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         if (finished) begin
             check_periods(2);
             if (trim[10 +: 5] !== 5'd31)
@@ -432,7 +434,7 @@ module macula_row_tb;
         draw_row(7000);
         i_photo[5] = 1.0;
         apply_row();
-        calibrate(RESET_NS, finished);
+        calibrate(reset_ns, finished);
         if (finished) begin
             real lit_error, dark_error;
 
