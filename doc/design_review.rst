@@ -26,8 +26,9 @@ is listed in ``signoff/pending`` and does not exist yet.
      - The mirror's mid-code gain is set from the measured charge per
        period (about 1.5), the reset current is about 1 uA, and the model
        takes the charge from the benches at each corner.
-     - pixel_edge (q_fc, dv_stop_mv), pixel_rate (untrimmed_rate); the
-       model agreement is pending
+     - pixel_edge (q_fc, dv_stop_mv), pixel_rate (untrimmed_rate),
+       model_agree (model_agreement, the charge taken from the
+       characterisation at the corner)
    * - R2
      - Left alone, firing takes 0.25 us at 10 nA and 2.5 us at 100 pA. The
        charge lost meanwhile grows as the square root of the input and
@@ -44,10 +45,14 @@ is listed in ``signoff/pending`` and does not exist yet.
        than the first planned wait, and successive approximation never
        revisits a wrong MSB.
      - high
-     - SETTLE is a parameter of 480 clocks, reset lasts 50 us after iref
-       is present, and calibration is budgeted at 1.25 ms.
-     - pd_settle (settle_us, outside the configuration), whole (reset held
-       50 us from a dark pixel 0); the model's settling check is pending
+     - SETTLE is a parameter, set from the mirror output's settling
+       measured on the extracted pixel: 1300 clocks against 112.5 us at
+       tt. The reset lasts as long. Calibration then takes 1.71 to 1.83 ms,
+       over the 1.5 ms row, which stays open until the pixel's pd node is
+       lighter.
+     - model (the settling judged at the mirror's output, cal_time,
+       cal_error), logic (SETTLE gap, calibration time); cal_time and
+       logic_bench in pending
    * - R4
      - Keeping a bit while the count exceeds the target leaves each pixel
        slow by up to one step. With the MSB-step DNL the worst of 200 rows
@@ -55,8 +60,8 @@ is listed in ``signoff/pending`` and does not exist yet.
      - high
      - A bit is kept while the count exceeds the target less half a code
        (target/88).
-     - tests/logic (decisions at the half-code edge); cal_error and the
-       logic bench are pending
+     - tests/logic (decisions at the half-code edge), model (cal_error
+       over 200 rows), logic (every pixel within 4.5%)
    * - R5
      - At ss, 1.08 V, 0 C the starved node limits the request edge to 12
        to 17 ns.
@@ -102,11 +107,13 @@ is listed in ``signoff/pending`` and does not exist yet.
        from dark. The first count reads high, the MSB is kept and the
        pixel ends 9% fast.
      - high
-     - rst_n must stay low for at least 50 us after the later of its
-       assertion and iref becoming valid, on every reset. The rule is in
-       the README's integration table.
-     - whole (reset from a dark pixel 0, held 50 us); a recalibration
-       case from done with the minimum pulse is pending for the model
+     - rst_n must stay low after the later of its assertion and iref
+       becoming valid, on every reset, for as long as SETTLE (130 us; 50 us
+       before the pd node's settling was measured on the extracted pixel).
+       The rule is in the README's integration table.
+     - logic (recalibration from done with the shortest reset the rule
+       allows), model (reset held as long), whole (pd0 started at its
+       6 nA level)
    * - R11
      - After a late acknowledge the membrane has risen to avdd, and the
        reset must remove the whole distance to the threshold, which the
@@ -207,8 +214,15 @@ is listed in ``signoff/pending`` and does not exist yet.
    * - R21
      - Logic: watchdog length, testbench blind spots, no clock gate.
      - medium
-     - Not built in this revision.
-     - logic, clock_gate, fault_logic in pending
+     - A watchdog of 400 cycles, about four times the longest 6 nA period.
+       The kit's sg13g2_lgcp_1 stops the clock at done. The request
+       toggles clear with the synchronised reset, so a reset held from
+       time zero clears them. The logic bench checks the specification's
+       outcomes around the row model, and the flow constrains each request
+       as an asynchronous clock.
+     - logic (logic_bench, logic_reset), flow (flow_violations,
+       flow_setup_slack, flow_hold_slack), fault_logic, make mutants
+       (doc/mutants.rst, three mutants caught)
 
 The revised pixel (doc/pixel_plan.rst) was reviewed by one reviewer with no
 part in it, who read the specification, the plan and the netlists and ran

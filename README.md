@@ -108,14 +108,15 @@ Each request is shorter than a clock period, so its falling edge toggles a flip-
 
 | Rule | Value |
 |---|---|
-| rst_n low after the later of its assertion and iref becoming valid, on every reset | at least 50 us |
+| rst_n low after the later of its assertion and iref becoming valid, on every reset | at least 130 us (SETTLE clock periods) |
 | iref | 6 nA into the IP |
+| photocurrents during calibration | dark, differing from pixel to pixel by 12 pA or less |
 | receiver | acknowledges each request, which holds until acknowledged |
 | trim, sel, ref_en levels | dvdd, shifted to avdd inside the blocks |
 
-A reset shorter than 50 us after done gives pixel 0 no time to settle from dark, and its first count reads high. On the drawn pixel even 50 us is short: pd takes 79.1 us at tt to settle within 0.3% from dark (pd_settle, extracted pixel), which is listed as pd_settling in signoff/pending.
+The reset and SETTLE follow from the settling of the mirror's output after a selection from dark: 112.5 us to within 0.3% at tt and 100.6 us at ff (model bench, extracted pixel, the current into a held membrane), so 1300 cycles leave a margin of 15%. A shorter reset gives pixel 0 too little time, so its first count reads high, its MSB is kept and it ends fast. The pixels must be dark during calibration because the reference adds to the light that falls on the selected pixel, and 12 pA is 0.2% of the reference.
 
-No block is self-biased and no amplifier closes a linear loop, so the specification's rows on stability and start-up do not apply. The bias runs from iref, which the chip's bias generator provides.
+The bias drives the gates of its starving and refractory diodes from followers on their drains, which closes two feedback loops. Their phase margin is the locked row bias_stability, whose bench is not built yet (signoff/pending). No block is self-biased, so no start-up row applies. The bias runs from iref, which the chip's bias generator provides.
 
 ## Tools
 
