@@ -54,14 +54,19 @@ def seeded(folder, header, seed):
 
 
 def simulate(folder, header, netlist, seed, part, **options):
-    text = pixel_deck.deck(seeded(folder, header, seed), netlist, part, **options)
-    with open(os.path.join(folder, f"{part}.sp"), "w") as deck:
-        deck.write(text)
-    returned, log = run(["ngspice", "-b", f"{part}.sp"], folder, f"{part}.log", 1800)
-    problem = spice_failure(log) or (f"exit code {returned}" if returned else None)
-    if problem:
-        raise RuntimeError(f"{folder}/{part}.log: {problem}")
-    return folder
+    """Runs one deck. An operating point that converges only through the transient fallback voids the
+    run, and the deck runs again from another starting guess of pd, at most three times."""
+    header = seeded(folder, header, seed)
+    for attempt in range(len(pixel_deck.PD_GUESSES)):
+        text = pixel_deck.deck(header, netlist, part, attempt=attempt, **options)
+        with open(os.path.join(folder, f"{part}.sp"), "w") as deck:
+            deck.write(text)
+        returned, log = run(["ngspice", "-b", f"{part}.sp"], folder, f"{part}.log", 1800)
+        problem = spice_failure(log) or (f"exit code {returned}" if returned else None)
+        if not problem:
+            return folder
+        print(f"{folder}/{part}.log: {problem}, attempt {attempt + 1}", flush=True)
+    raise RuntimeError(f"{folder}/{part}.log: {problem} in every attempt")
 
 
 def characterise(folder, header, netlist, seed, settle, vdd):

@@ -121,7 +121,10 @@ Brelease release 0 v=max(v(release_time),v(release_held))
 * Without a starting guess on pd the operating point search fails at ss. The guesses on the firing
 * path keep the search away from the latched state, with which operating points fell back to the
 * transient op now and then.
-.nodeset v(pd)={vdd-0.38} v(xpixel.vout)=0 v(xpixel.kick)=0 v(req_n)={dvdd}"""
+.nodeset v(pd)={vdd-PD_GUESS} v(xpixel.vout)=0 v(xpixel.kick)=0 v(req_n)={dvdd}"""
+
+# starting guesses of pd below avdd, one an attempt
+PD_GUESSES = (0.38, 0.33, 0.43)
 
 
 def gray(index):
@@ -246,7 +249,7 @@ def seeded_header(header, seed):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, part, settle=False, code=16, current=FIRE):
+def deck(header, netlist, part, settle=False, code=16, current=FIRE, attempt=0):
     """One of the two decks of an instance: "points" (operating points, threshold, reference and the
     settling) or "firing" (threshold and three spikes from a hold)."""
     stdcells = os.path.expandvars(STDCELLS)
@@ -254,10 +257,11 @@ def deck(header, netlist, part, settle=False, code=16, current=FIRE):
                                            ("ip/macula_bias.spice", "ip/macula_refsel.spice", "bench/row_load.spice")]
     lines = [f"macula-trim pixel {part} for the row model"]
     lines += [f".include {path}" for path in files]
+    netlist_lines = NETLIST.replace("PD_GUESS", f"{PD_GUESSES[attempt]:g}")
     if part == "points":
-        lines += ["", QUIET_RECEIVER, "", NETLIST, ""] + points_control(settle)
+        lines += ["", QUIET_RECEIVER, "", netlist_lines, ""] + points_control(settle)
     else:
-        lines += ["", RECEIVER, "", NETLIST, FIRED, ""] + firing_control(code, current)
+        lines += ["", RECEIVER, "", netlist_lines, FIRED, ""] + firing_control(code, current)
     return "\n".join(lines + [".end", ""])
 
 
