@@ -82,7 +82,7 @@ test-unit:
 	python3 tests/run_unit.py
 
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(MODEL_DIR)
 
 # The untrimmed spread of the 1 nA rate at tt over 32 mismatch seeds, in total and by device group,
 # outside CI. It writes doc/untrimmed_spread.rst, and fails after writing it if any run failed.
@@ -102,23 +102,28 @@ crossings:
 mutants:
 	python3 scripts/mutants.py
 
-# The row model's calibration testbench, compiled with the kit's cell models for any kit cell that
-# macula_cal instantiates. Icarus cannot check the cells' timing paths and says so on every build.
-MODEL_DIR := build/model
-MODEL_SV  := model/macula_row_tb.sv model/macula_row_model.sv model/macula_pixel_model.sv $(CAL_RTL)
+# The row model's testbenches. The row's is compiled with the kit's cell models for any kit cell that
+# macula_cal instantiates; Icarus cannot check the cells' timing paths and says so on every build.
+MODEL_DIR   := build/model
+MODEL_SV    := model/macula_pixel_model.sv model/macula_pixel_set.svh
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: model
 all: model
-model: $(MODEL_DIR)/macula_row_tb.vvp
+model: $(MODEL_DIR)/macula_row_tb.vvp $(MODEL_DIR)/macula_pixel_tb.vvp
 
-$(MODEL_DIR)/macula_row_tb.vvp: $(MODEL_SV) model/macula_pixel_set.svh Makefile
+$(MODEL_DIR)/macula_row_tb.vvp: model/macula_row_tb.sv model/macula_row_model.sv $(MODEL_SV) $(CAL_RTL) Makefile
 	mkdir -p $(MODEL_DIR)
 	iverilog -g2012 -I model -s macula_row_tb -o $@ -l $(KIT_VERILOG)/sg13g2_udp.v -l $(KIT_VERILOG)/sg13g2_stdcell.v \
-		$(MODEL_SV) > $(MODEL_DIR)/iverilog.log 2>&1 || { cat $(MODEL_DIR)/iverilog.log; exit 1; }
+		model/macula_row_tb.sv model/macula_row_model.sv model/macula_pixel_model.sv $(CAL_RTL) \
+		> $(MODEL_DIR)/iverilog.log 2>&1 || { cat $(MODEL_DIR)/iverilog.log; exit 1; }
 
-model: $(MODEL_DIR)/macula_pixel_tb.vvp
-
-$(MODEL_DIR)/macula_pixel_tb.vvp: model/macula_pixel_tb.sv model/macula_pixel_model.sv model/macula_pixel_set.svh Makefile
+$(MODEL_DIR)/macula_pixel_tb.vvp: model/macula_pixel_tb.sv $(MODEL_SV) Makefile
 	mkdir -p $(MODEL_DIR)
 	iverilog -g2012 -I model -s macula_pixel_tb -o $@ model/macula_pixel_tb.sv model/macula_pixel_model.sv
+
+# The datasheet's plots from the run folder of the last `signoff run signoff/macula.toml` (make test),
+# outside CI. The layout's picture comes from layout-png.
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 scripts/datasheet_plots.py build/signoff/macula

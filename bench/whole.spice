@@ -181,7 +181,7 @@ Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 .option reltol=1e-3 itl4=100 method=gear abstol=1e-12 chgtol=1e-16
 
 .control
-save req_n0 trim0_3 trim0_4 rst_a
+save req_n0 req_n1 sel0 sel1 trim0_3 trim0_4 rst_a
 
 * The run stops at pixel 0's first decision, which sets trial bit 3 whether or not bit 4 is kept.
 let high = @vdvdd[dc]
@@ -189,6 +189,9 @@ let half = high / 2
 let decided = 0.9 * high
 stop when v(trim0_3) > $&decided
 tran 10n 60u 0 50n
+
+* waveforms for the datasheet's plot, left in the run folder
+wrdata whole.dat v(rst_a) v(req_n0) v(req_n1) v(sel0) v(sel1) v(trim0_4) v(trim0_3)
 
 meas tran release when v(rst_a)=$&half rise=1
 meas tran decision when v(trim0_3)=$&half rise=1

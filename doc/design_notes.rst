@@ -325,6 +325,47 @@ Run time of the whole bench
    stays lit to show that the requests of an unselected pixel are ignored.
    The bench then takes about 17 minutes at tt on the drawn pixel.
 
+Logic nodes named as the row's pins
+   In the whole bench the logic's digital ref_en and sel0 to sel7 had the
+   same names as the row's analog pins, so ngspice drove those lines from
+   the logic beside the kit buffers. With a kit inverter driving ref_en
+   high the line stayed at 3 mV. The logic's nodes now end in ``_d``, and
+   the first decision moved by 0.1 to 0.3 us.
+
+Pixel 1 in the latched band
+   With the buffers alone driving the row, pixel 1 held at 0.55 V sat in
+   the latched band at ss, and the operating point alternated on its
+   receiver. It now starts at 0.48 V, 164 mV under the threshold at ss.
+
+Logic outputs in the operating point
+   d_cosim holds every output at zero through the operating point and
+   steps the logic only at the first time point, so pd0 started dark and
+   the 50 us reset was too short for it (first decision 35.85 us at tt).
+   Restoring the reset state at DC failed three ways: an inverted
+   dac_bridge ran away to about 970 V, XSPICE inverters and kit inverters
+   made the operating point alternate between the analog and event
+   solutions without end at ss. Holding the reset for the 130 us that the
+   settling needs took more than 12 CPU minutes at tt, against 4.7. The
+   bench now starts pd0 at its 6 nA level instead: pd0's source carries a
+   further 6 nA in the operating point and hands it to the reference over
+   200 ns, and the reset lasts 20 us. The first decision is then 20.35,
+   19.85 and 19.95 us at tt, ss and ff. A 2 ns hand-over stopped two runs
+   at tt on a too small timestep as a pixel fired.
+
+Runs that stop at the spike they need
+   pixel_lin, pixel_lin30, pixel_rate and idle stop at the last request
+   they measure, and pixel_edge 300 ns after the bright pixel's fifth
+   kick, so their fixed windows are now only limits. Their steps are
+   unchanged and the figures moved by under 0.01% (pixel_lin at ss
+   6.7941 to 6.7948%). In ngspice's ``let`` a ``>`` or ``<`` redirects the
+   output to a file, so ``gt`` and ``lt`` are used there.
+
+CPU time of a run
+   Every deck prints ngspice's ``rusage time`` line, and scripts/cputime.py
+   adds them up after signoff. The logs' own times cannot serve, because
+   signoff writes every queued sample's command file when it queues it.
+   Under load the same deck took up to 25% longer.
+
 Largest step of the linearity runs
    A largest step of a 400th of each run instead of a 4000th moved the
    rates by under 0.03% and the figure by 0.01 points at ss, in three

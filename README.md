@@ -149,7 +149,7 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 
 | Bench | Cells | Figures |
 |---|---|---|
-| whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count, period_6n_us and code_needed beside it |
+| whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count, period_6n_us and code_needed beside it; pd0 starts at its 6 nA level, as after a reset that meets the integration rule |
 | pixel_rate | pixel, bias, selector, row loads | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner, with the 6 nA rate and the ratio of the two (ratio_spread) |
 | pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA), rates counted from the second request |
 | pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 1 us late acknowledge), req_held, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead (firing_time_10n, firing_time_100p, dead_time, kick_swing) |
@@ -158,7 +158,11 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 | mirror | pixel, bias, selector | mirror gain at 100 pA, 1 nA and 10 nA and their spread (mirror_gain_spread), the membrane's current beyond the mirrored photocurrent at 5 pA (vmem_dark), the input diode's drain voltage |
 | reference | bias, selector, pixel | current into the selected pd (reference_current) and the diodes' smallest margin over 4 UT (diode_margin) |
 | idle | row | iavdd_ua with the after-done levels applied as static inputs, clock stopped |
-| pd_settle | pixel, bias, selector | settle_us of pd from dark to 6 nA (design bench, no row) |
+| pd_settle | pixel, bias, selector | settle_us of pd from dark to 6 nA, judged at the pin (design bench, no row) |
+| model | pixel, bias, selector; 16 pixels, each in a deck of its own with a mismatch seed of its own | characterises the pixel at the corner (gain per code from operating points, charge and dead time from steady firing, leakage, the mirror output's settling on one instance), then calibrates 200 rows drawn from those spreads through macula_cal in Icarus: mismatch_p95_pct, mismatch_median_pct, untrimmed_p95_pct, untrimmed_median_pct, cal_time_ms, cal_error_pct, untrimmed_error_pct |
+| model_agree | pixel, bias, selector | error_pct, the largest difference between the model and the extracted pixel on the 1 nA rate at codes 0, 16 and 31, with the model characterised at 6 nA and from operating points |
+| logic | macula_cal in Icarus, around the row model and alone | failures of the self-checking testbench, reset_unknowns of the reset test |
+| flow | stock OpenROAD flow on sg13g2_stdcell, slow and fast corners, 5% derate | violations, setup_slack_ns, hold_slack_ns |
 
 Every bench feeds the IP through the kit's photodiode (dpantenna, 10 x 10 um) with a current source across it, drives logic levels through sg13g2_buf_1 on dvdd and loads each request line with the receiver (100 kOhm pull-up, 200 fF, acknowledge 20 ns after the request with 1 ns edges, ack through sg13g2_buf_1). pixel_rate and pixel_edge load vbn_starve and vrefr with the bias units of the row's further pixels (bench/row_load.spice) and pd with the selector's switch and wire loads. The logic's 10 MHz clock is an XSPICE oscillator inside the digital domain, because it drives no analog node.
 
@@ -166,6 +170,6 @@ Besides the specification's rows, signoff/macula.toml holds the pixel's own budg
 
 The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge tolerance of 1e-16 C, and the whole and idle benches with gear at reltol 1e-3 and the same charge tolerance. Without it the photodiode model's convergence test stopped some transients on a too small timestep as a pixel fired (doc/design_notes.rst). The node shunt and gmin are 1 fS, because at 1 pS the shunt loaded every inner node of the PSP devices and drew about 85 pA from pd at tt.
 
-`make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst. `make spread` runs pixel_rate at tt over 32 mismatch seeds, in total and with mismatch on one group of devices at a time, and writes doc/untrimmed_spread.rst (about 2.5 hours on 4 cores). The recorded page ran the mirror, core and bias groups over 8 seeds only; without the bias the untrimmed spread is 3.26% one sigma against the 2.5% aim.
+`make mutants` applies each mutant of tests/mutants/ to a copy of the project, runs the logic bench and writes doc/mutants.rst. `make datasheet-plots` draws the datasheet's plots from the run folder of the last `make test`. `make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst. `make spread` runs pixel_rate at tt over 32 mismatch seeds, in total and with mismatch on one group of devices at a time, and writes doc/untrimmed_spread.rst (about 2.5 hours on 4 cores). The recorded page ran the mirror, core and bias groups over 8 seeds only; without the bias the untrimmed spread is 3.26% one sigma against the 2.5% aim.
 
 Open rows and parts that are not built yet are listed in signoff/pending, which CI prints.
