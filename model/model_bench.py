@@ -163,5 +163,13 @@ def main():
     return 0
 
 
+def timed_main():
+    # the CPU time of the simulations this run started, for the report after signoff
+    try:
+        return main()
+    finally:
+        print(f"Total command time (seconds) = {cpu_seconds():.3f}")
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(timed_main())
