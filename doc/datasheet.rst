@@ -136,7 +136,8 @@ target                                            183 counts, a nominal pixel at
 ================================================= =================================
 
 The reset and SETTLE follow from the settling of the mirror's output after a
-selection from dark, 112.5 us to within 0.3% at tt on the extracted pixel.
+selection from dark, at most 112.5 us to within 0.3% on the extracted pixel
+(model bench, 106 to 112 us over the corners).
 A shorter reset leaves pixel 0 unsettled, so its first count reads high, its
 MSB is kept and it ends fast. The reference adds to whatever light falls on
 the selected pixel, so the pixels must be dark during calibration. A pixel
@@ -144,8 +145,375 @@ lit at 1 nA during calibration is trimmed for 7 nA and ends about 14% slow
 once dark (logic bench). A dead pixel and a pixel whose request is stuck low
 end at code 31, because every trial times out and counts as too slow.
 
-@ELECTRICAL@
+Electrical characteristics
+--------------------------
 
-@PLOTS@
+The table below is signoff's own (spec/table.md), copied from the clean-clone
+CI run on commit f1bd6d7. It gives the worst figure of each row over the
+corners and mismatch samples, where it lies, and the least and greatest
+values. Every pixel figure is from the extracted pixel, with the bias and the
+selector as schematics, which signoff's status calls "on the schematic". The
+model's rows read "not measured" there because both samples at ss stopped at
+the 20-minute time-out that the model bench then had. The model's figures at
+every corner are in the second table.
 
-@LAYOUT@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 9 6 14 9 9 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - rate mismatch (std/mean) of the eight pixels at 1 nA after calibration, 95th percentile of 200 model rows
+     - at most 1.5
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - median of the same 200 model rows
+     - at most 0.75
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - rate mismatch of the same rows at mid code, printed beside the trimmed figure
+     - no limit
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - median untrimmed mismatch of the same rows
+     - no limit
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - calibration of all eight pixels, from reset release to done, worst of 200 model rows
+     - at most 1.5
+     -  
+     - ms
+     -  
+     -  
+     -  
+     - not measured
+   * - largest distance of any calibrated pixel from the target period, worst of 200 model rows
+     - at most 4.5
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - largest distance from the target period at mid code, printed beside the trimmed figure
+     - no limit
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - the whole circuit with its logic makes the first pixel's first trim decision, from reset release
+     - at most 35
+     - 20.351
+     - us
+     - tt_1v20_27c
+     - 20.351
+     - 20.351
+     - met on the schematic
+   * - the same at every corner
+     - at most 35
+     - 20.351
+     - us
+     - tt_1v20_27c
+     - 19.851
+     - 20.351
+     - met on the schematic
+   * - the first trim decision and its count agree with the row model's prediction at the same corner (1 = agree)
+     - at least 1
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - smallest phase margin of the bias's feedback loops (the followers that set vbn_starve and vrefr), with the row's loads
+     - at least 45
+     -  
+     - deg
+     -  
+     -  
+     -  
+     - not measured
+   * - rate at 1 nA and mid code, within 25% of the typical-corner mean of 41.67 kHz (24 us), fixed-seed mismatch run
+     - at least 31.25, at most 52.08
+     - 36.277
+     - kHz
+     - ss_1v08_0c sample 5
+     - 36.277
+     - 46.067
+     - met on the schematic
+   * - largest distance of the rate from a straight-line fit, 100 pA to 10 nA
+     - at most 5
+     - 6.7948
+     - %
+     - ss_1v08_0c
+     - 0.5689
+     - 6.7948
+     - missed on the schematic
+   * - the same from 30 pA to 10 nA at 27 C
+     - at most 5
+     - 4.7187
+     - %
+     - tt_1v20_27c
+     - 4.7187
+     - 4.7187
+     - met on the schematic (stretch)
+   * - request edge, 10 to 90%, into the 200 fF receiver at 100 pA input
+     - at most 10
+     - 0.45
+     - ns
+     - ss_1v08_0c
+     - 0.45
+     - 0.45
+     - met on the schematic
+   * - acknowledge-driven reset, from acknowledge rising to the request driver releasing
+     - at most 50
+     - 41.85
+     - ns
+     - ss_1v08_0c
+     - 22.18
+     - 41.85
+     - met on the schematic
+   * - a request stays asserted until it is acknowledged (1 = held through a late acknowledge)
+     - at least 1
+     - 1
+     -  
+     - tt_1v20_27c
+     - 1
+     - 1
+     - met on the schematic
+   * - smallest rise of the rate from one trim code to the next, as a share of the mid-code rate
+     - at least 1
+     - 2.2563
+     - %
+     - ff_1v32_70c
+     - 2.2563
+     - 2.2698
+     - met on the schematic
+   * - largest rise of the rate from one trim code to the next, as a share of the mid-code rate
+     - at most 3.5
+     - 2.275
+     - %
+     - tt_1v20_27c
+     - 2.2638
+     - 2.275
+     - met on the schematic
+   * - analog supply current, all pixels at 1 nA after done, clock stopped
+     - at most 0.6
+     - 0.46345
+     - uA
+     - tt_1v20_27c
+     - 0.46345
+     - 0.46345
+     - met on the schematic
+   * - model and transistors on the 1 nA rate at codes 0, 16 and 31, largest difference
+     - at most 2
+     - 0.7914
+     - %
+     - tt_1v20_27c
+     - 0.3319
+     - 0.7914
+     - met
+   * - self-checking bench of the calibration logic around the row model
+     - at most 0
+     - 11
+     -  
+     - tt_1v20_27c
+     - 11
+     - 11
+     - missed
+   * - outputs that are unknown after reset in Icarus
+     - at most 0
+     - 0
+     -  
+     - tt_1v20_27c
+     - 0
+     - 0
+     - met
+   * - routing and DRC violations after the stock OpenROAD flow on sg13g2_stdcell
+     - at most 0
+     - 0
+     -  
+     - tt_1v20_27c
+     - 0
+     - 0
+     - met
+   * - worst setup slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 73.41
+     - ns
+     - tt_1v20_27c
+     - 73.41
+     - 73.41
+     - met
+   * - worst hold slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 0.109
+     - ns
+     - tt_1v20_27c
+     - 0.109
+     - 0.109
+     - met
+   * - own budget: membrane crossing the threshold to the kick, steady periods at 10 nA
+     - at most 80
+     - 687.85
+     - ns
+     - ss_1v08_0c
+     - 306.05
+     - 687.85
+     - missed on the schematic
+   * - own budget: vout leaving avss to the kick at 100 pA
+     - at most 80
+     - 534.29
+     - ns
+     - ss_1v08_0c
+     - 76.21
+     - 534.29
+     - missed on the schematic
+   * - own budget: firing, acknowledge and reset, steady periods at 10 nA
+     - at most 150
+     - 752.13
+     - ns
+     - ss_1v08_0c
+     - 350.11
+     - 752.13
+     - missed on the schematic
+   * - own budget: peak of the node that drives Cfb over avdd, before ack rises
+     - at least 0.95
+     - 1.0044
+     -  
+     - ff_1v32_70c
+     - 1.0044
+     - 1.0063
+     - met on the schematic
+   * - own budget: spread of the 6 nA to 1 nA rate ratio over the mismatch samples, through which calibration at 6 nA carries over to 1 nA
+     - at most 0.005
+     - 0.0063155
+     -  
+     - tt_1v20_27c, sigma/mean of 8 samples
+     - 0.0063155
+     - 0.0063155
+     - missed on the schematic
+   * - own budget: mirror gain at mid code at 100 pA, 1 nA and 10 nA, largest less smallest over their mean
+     - at most 3
+     - 40.806
+     - %
+     - ff_1v32_70c
+     - 0.52647
+     - 40.806
+     - missed on the schematic
+   * - own budget: current into the membrane held at mid ramp beyond the mirrored photocurrent, at 5 pA
+     - at least -10, at most 10
+     - 122.71
+     - pA
+     - ff_1v32_70c
+     - 3.4366
+     - 122.71
+     - missed on the schematic
+   * - own budget: reference current into the selected pd against 6 nA
+     - at least -3, at most 3
+     - 3.7738
+     - %
+     - ff_1v32_70c
+     - 0.15737
+     - 3.7738
+     - missed on the schematic
+   * - own budget: smallest drain voltage of a bias or reference diode over 4 UT
+     - at least 0
+     - 20.854
+     - mV
+     - ff_1v32_70c
+     - 20.854
+     - 94.357
+     - met on the schematic
+
+Row model, trimmed beside untrimmed (model bench, two mismatch samples at each
+corner; tt and ff from the CI run, ss from ``signoff sim`` on the same commit
+with a 25-minute time-out):
+
+============================== ================ ================ ================
+Figure                         tt_1v20_27c      ss_1v08_0c       ff_1v32_70c
+============================== ================ ================ ================
+mismatch p95, trimmed          1.35, 1.35%      1.82, 1.98%      1.04, 1.01%
+mismatch p95, mid code         3.62, 2.78%      4.26, 3.06%      3.18, 3.38%
+mismatch median, trimmed       0.90, 0.93%      1.25, 1.29%      0.77, 0.73%
+mismatch median, mid code      2.48, 1.96%      2.91, 2.12%      2.17, 2.34%
+calibration time, worst        1.845, 1.842 ms  1.853, 1.876 ms  1.847, 1.845 ms
+worst pixel to target, trimmed 2.20, 1.83%      1.77, 2.85%      1.91, 1.86%
+worst pixel to target, mid     15.6, 16.6%      26.9, 31.9%      18.6, 16.1%
+============================== ================ ================ ================
+
+The specification's limits are a p95 of 1.5%, a calibration time of 1.5 ms
+and a worst pixel within 4.5%. The trimmed mismatch misses at ss, where the
+present pixel's dead time (about 900 ns, spread 54 to 60 ns) does not carry
+from the 6 nA trim to 1 nA, and the calibration time misses at every corner,
+because SETTLE must cover the pd node's slow settling.
+
+Curves
+------
+
+The curves are drawn by ``make datasheet-plots`` (scripts/datasheet_plots.py)
+from the run folders of the clean-clone CI run named under Electrical
+characteristics. Every pixel figure is from the extracted pixel, with the
+bias and selector as schematics.
+
+.. figure:: datasheet_rate.png
+
+   Rate against photocurrent at mid code at the three corners (pixel_lin),
+   and each rate's distance from the straight-line fit. The limit is 5%.
+
+.. figure:: datasheet_trim.png
+
+   Trim transfer: the membrane current at each code over that at code 16,
+   from operating points at 6 nA (trim), beside the ideal (28 + code)/44.
+
+.. figure:: datasheet_mismatch.png
+
+   Rate mismatch at 1 nA of the 200 model rows at mid code and after
+   calibration, from the first mismatch sample at each corner (model; tt
+   and ff from the CI run, ss from ``signoff sim`` on the same commit).
+   The dashed line is the 1.5% limit on the p95.
+
+.. figure:: datasheet_calibration.png
+
+   The start of calibration at tt on transistors (whole): pixel 0 fires on
+   the reference, the first spike after reset release is discarded, four
+   periods are counted and the first decision sets the trial bit 3. The
+   lit pixel 1 is ignored.
+
+Layout
+------
+
+.. figure:: macula_pixel_layout.png
+
+   The drawn pixel (layout/macula_pixel.py), 153.7 x 78.3 um.
+
+The pixel is drawn by a klayout.db script with the kit's PCells. The trim
+mirror is one common-centroid array of equal units, and every trim unit has
+its own join and dump switch at its drain, so no code-dependent wiring
+reaches the membrane. The signed-off pixel passes the kit's DRC deck, LVS
+against ip/macula_pixel.spice and a C-only extraction, and every pixel
+figure above comes from that extraction.

@@ -427,3 +427,35 @@ Deselected pixels keep firing in the model
    trials of other pixels. The logic ignores those requests. The logic
    bench starts each drawn row from power-up, with every pd dark, so that
    no row inherits a settled pd from the one before.
+
+Row model
+---------
+
+Operating points that fell back to the transient
+   Characterising 16 mismatch samples a corner, some decks found their
+   operating point only through ngspice's transient fallback, often in a
+   latched state with vout high, so the thresholds and currents from them
+   could not be trusted. Sweeps that went up and back down, or approached
+   the threshold first, fell back as often as fresh ones. The membrane is
+   now held 150 mV under a threshold that follows the supply as the
+   nominal pixel's does over the corners, vout, the kick and the request
+   get starting guesses off the latched state, and the operating points
+   take a current tolerance of 1 pA. A deck that still falls back runs
+   once more from another starting guess of pd, and a second fallback
+   fails the run.
+
+Settling judged at the mirror's output
+   The settling of the row model's pd comes from the current into a held
+   membrane after the reference is selected from dark, not from the
+   current at the pd pin, which the pixel's own gate capacitance supplies
+   while pd falls. The weak-inversion law q_pd di/dt = i (i_in - i) with
+   q_pd fitted to that curve reaches 0.3% in 110.4 us where the
+   measured curve takes 110.5 us (clean-clone CI run, tt, first sample).
+
+Time-out of the model bench at ss
+   At ss a characterised pixel takes about 75 s of CPU against 40 s at
+   tt, so a run of 16 pixels takes about 21 minutes on a core of its own.
+   In the clean-clone CI run the bench's 20-minute time-out stopped both ss
+   samples while other simulations loaded the machine. The time-out is now
+   25 minutes, the most a single CI run may take, and the characterisation
+   is the part of CI to cut.

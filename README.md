@@ -15,20 +15,32 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. The figures below come from the clean-clone CI run on commit 3034469 (`bash .ci/run`, 2361 s on 8 cores), which ended SIGNOFF OPEN for macula and SIGNOFF PASS for macula_pixel, unless a row names another run. The model, logic and flow rows are not built.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. Unless a row names another run, the figures come from the clean-clone CI run on commit f1bd6d7 (`bash .ci/run`, 2146 s on 8 cores, beside other simulations that loaded the machine), which ended SIGNOFF OPEN for macula and SIGNOFF PASS for macula_pixel. The model's figures at ss come from `signoff sim signoff/macula.toml model --corner ss_1v08_0c` on the same commit with the bench's time-out at 25 minutes, because in that CI run both ss samples stopped at the 20-minute time-out then set.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| first_decision_tt, first_decision | at most 35 us | 35.85 us (tt), 31.65 us (ss), 26.35 us (ff) | extracted, whole | missed at tt, pd0 settles too slowly |
+| rate_mismatch, p95 of 200 rows at 1 nA | at most 1.5% | 1.35%, 1.35% (tt), 1.82%, 1.98% (ss), 1.04%, 1.01% (ff), two mismatch samples each | model, extracted pixel | missed at ss, the dead time's spread |
+| rate_mismatch_median (stretch) | at most 0.75% | 0.90%, 0.93% (tt), 1.25%, 1.29% (ss), 0.77%, 0.73% (ff) | model | printed |
+| rate_mismatch_untrimmed, p95 at mid code | printed | 3.62%, 2.78% (tt), 4.26%, 3.06% (ss), 3.18%, 3.38% (ff) | model | printed |
+| cal_time, worst of 200 rows | at most 1.5 ms | 1.845, 1.842 ms (tt), 1.853, 1.876 ms (ss), 1.847, 1.845 ms (ff) | model | missed, SETTLE covers the slow pd settling |
+| cal_error, worst pixel against the target period | at most 4.5% | 2.20%, 1.83% (tt), 1.77%, 2.85% (ss), 1.91%, 1.86% (ff) | model | met |
+| cal_error_untrimmed, at mid code | printed | 15.6%, 16.6% (tt), 26.9%, 31.9% (ss), 18.6%, 16.1% (ff) | model | printed |
+| model_agreement, 1 nA rate at codes 0, 16, 31 | at most 2% | 0.79% (tt), 0.33% (ss), 0.52% (ff) | model against extracted, model_agree | met |
+| first_decision_tt, first_decision | at most 35 us | 20.35 us (tt), 19.85 us (ss), 19.95 us (ff) | extracted, whole | met |
+| first_decision_model | agrees (1) | not built | whole | pending |
+| bias_stability | at least 45 degrees | not built | bias_loop | pending |
 | untrimmed_rate | 31.25 to 52.08 kHz | 37.7 to 43.0 kHz (tt), 36.3 to 42.1 kHz (ss), 40.6 to 46.1 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met |
-| linearity | at most 5% | 3.61% (tt), 6.79% (ss), 0.56% (ff) | extracted, pixel_lin | missed at ss |
+| linearity | at most 5% | 3.61% (tt), 6.79% (ss), 0.57% (ff) | extracted, pixel_lin | missed at ss |
 | linearity_30p (stretch) | at most 5% | 4.72% (tt) | extracted, pixel_lin30 | met |
-| request_edge | at most 10 ns | 0.45 ns (ss; 0.31 ns at tt and 0.24 ns at ff) | extracted, pixel_edge | met |
+| request_edge | at most 10 ns | 0.45 ns (ss) | extracted, pixel_edge | met |
 | reset_time | at most 50 ns | 31.6 ns (tt), 41.9 ns (ss), 22.2 ns (ff) | extracted, pixel_edge | met |
 | request_hold | held (1) | 1 (tt, ss, ff) | extracted, pixel_edge | met |
 | trim_step_min, trim_step_max | 1% to 3.5% | 2.256 to 2.275% | extracted, trim | met |
 | supply_current | at most 0.6 uA | 0.463 uA | extracted, idle | met |
-| model, logic and flow rows | | | | not built |
+| logic_bench | no failure | 11 failures, every one a calibration of 1.71 to 1.83 ms | logic | missed, SETTLE covers the slow pd settling |
+| logic_reset | no unknown output | 0 | logic | met |
+| flow_violations | none | 0 | flow | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 73.41 ns, 0.109 ns | flow | met |
 
 The project's own budget rows, from the pixel's plan:
 
@@ -37,27 +49,28 @@ The project's own budget rows, from the pixel's plan:
 | firing_time_10n, threshold to the kick at 10 nA | at most 80 ns | 496 ns | 688 ns | 306 ns | missed |
 | firing_time_100p, vout leaving avss to the kick | at most 80 ns | 356 ns | 534 ns | 76 ns | missed at tt and ss |
 | dead_time at 10 nA | at most 150 ns | 550 ns | 752 ns | 350 ns | missed |
-| kick_swing over avdd before ack | at least 0.95 | 1.00 | 1.01 | 1.01 | met |
-| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.63% (5.34 to 5.43) | 1.14% (5.18 to 5.35) | 0.27% (5.52 to 5.56) | missed at tt and ss |
-| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 5.3% (2.31, 2.20, 2.20) | 0.53% (2.21, 2.20, 2.20) | 40.8% (3.25, 2.28, 2.20) | missed at tt and ff |
+| kick_swing over avdd before ack | at least 0.95 | 1.01 | 1.01 | 1.00 | met |
+| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.63% | 1.14% | 0.27% | missed at tt and ss (signoff judges the statistic at tt; ss and ff are computed from the same run's eight ratios) |
+| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 5.3% | 0.53% | 40.8% | missed at tt and ff |
 | vmem_dark, membrane current beyond the mirrored 5 pA | within 10 pA | 15.1 pA | 3.4 pA | 122.7 pA | missed at tt and ff |
 | reference_current into the selected pd | within 3% | +0.29% | +0.16% | +3.77% (its operating point converged only through the transient fallback) | missed at ff |
 | diode_margin over 4 UT | at least 0 | 80.7 mV | 94.4 mV | 20.9 mV | met |
 
-With the final starting states pd0 starts from dark, as after power-up. From dark pd takes 79.1 us at tt to settle within 0.3% (pd_settle, extracted pixel), so after the 50 us reset pixel 0's first spike comes 13.6 us after release at tt, and its 6 nA period is 5.50 us (first count 219 against the target of 183) against 4.58 us for a settled pixel.
+Further figures of the pixel and the row, from the same CI run:
 
-Further figures of the pixel, from the same CI run (pixel_edge, whole):
+| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Source |
+|---|---|---|---|---|
+| charge of a steady period at 10 nA, q_fc | 49.1 fC | 54.0 fC | 44.0 fC | pixel_edge |
+| membrane capacitance, cmem_ff | 193 fF | 206 fF | 183 fF | pixel_edge |
+| firing threshold (100 pA ramp) | 832 mV | 644 mV | 1041 mV | pixel_edge |
+| charge at 6 nA and code 16, 16 pixels | 51.9, 51.7 fC | 52.1, 51.8 fC | 49.8, 49.5 fC | model, two samples |
+| t_dead at 6 nA, mean and sigma of 16 pixels | 661 ns, 35 ns | 911 ns, 54 ns | 410 ns, 18 ns | model, first sample |
+| mirror output settled to 0.3% from dark | 110.5, 111.8 us | 109.4, 106.2 us | 101.1, 107.2 us | model, one pixel a sample |
+| whole bench, first count (target 183) and code needed | 176, 14.3 | 189, 17.4 | 158, 10.0 | whole |
 
-| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
-|---|---|---|---|
-| charge of a steady period at 10 nA, q_fc | 49.2 fC | 54.0 fC | 43.9 fC |
-| membrane capacitance, cmem_ff | 193 fF | 206 fF | 183 fF |
-| firing threshold (100 pA ramp) | 832 mV | 644 mV | 1041 mV |
-| whole bench, first count (target 183) and code needed | 219, 24.7 | 238, 29.2 | 198, 19.6 |
+The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. The whole bench starts pd0 at its 6 nA level, as after a reset that meets the integration rule, and pixel 0 then runs a 6 nA period of 4.42 us at tt against 4.58 us for the lone pixel of pixel_rate (row_agreement in signoff/pending). The untrimmed spread at tt over 32 seeds is 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst). `make crossings` on the drawn pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
 
-The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. The untrimmed spread at tt over 32 seeds is 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst). `make crossings` on the drawn pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
-
-The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_pixel.area_um2 = 12025) and passes DRC, LVS and the C-only extraction. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. Both planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min, and a mirror unit's drain on the wrong branch in the drawing alone fails LVS.
+The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_pixel.area_um2 = 12025) and passes DRC, LVS and the C-only extraction, and signoff ends SIGNOFF PASS for it. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. The four planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min; a mirror unit's drain on the wrong branch in the drawing alone fails LVS; the MSB branch's join and dump gates swapped fails model_agreement (4.45% at tt); and the request toggles cleared by rst_n again fail logic_reset.
 
 ## Blocks
 
@@ -67,7 +80,8 @@ The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_p
 | macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA in its diode, 104 to 133 nA in a pixel unit over the corners, ten units reset a pixel) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
-| macula_cal | rtl/macula_cal.sv | calibration controller, synthesisable SystemVerilog |
+| macula_cal | rtl/macula_cal.sv | calibration controller, synthesisable SystemVerilog, clock gated at done by the kit's sg13g2_lgcp_1 |
+| row model | model/ | real-number SystemVerilog pixel (macula_pixel_model) and the row around macula_cal (macula_row_model), with the model's benches |
 | macula_cal_cosim | rtl/macula_cal_cosim.sv | d_cosim wrapper with one input vector and two 25-bit output vectors |
 
 ## Ports of macula_row
@@ -100,9 +114,26 @@ The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_p
 
 During reset the logic selects pixel 0, holds ref_en high and sets every code to 10000, so pixel 0 settles on the reference while reset is held. After release it discards the next spike of the selected pixel, counts clock cycles over the following four periods and keeps the trial bit when the count exceeds the target less half a code (target/88). It then tries the next bit. After the LSB of a pixel it selects the next one and waits SETTLE clocks for its pd node. A measurement that sees no spike for 400 cycles (40 us, about four times the longest 6 nA period) counts as too slow and keeps its bit. After pixel 7 it drops sel and ref_en, asserts done, freezes the codes and stops its clock with the kit's sg13g2_lgcp_1.
 
-A dead pixel ends at code 31, because each of its five trials times out and counts as too slow. A pixel whose request is stuck low ends at code 31 too, because its toggle sees one falling edge and then none. A recalibration from done with a 50 us reset derives every code again. A pixel lit during calibration is trimmed for its photocurrent plus the reference: lit at 1 nA it ends 0.11% from the target period with its light on and 14.27% slow once dark (logic bench, listed case), which is why the pixels must be dark during calibration.
+A dead pixel ends at code 31, because each of its five trials times out and counts as too slow. A pixel whose request is stuck low ends at code 31 too, because its toggle sees one falling edge and then none. A recalibration from done with the shortest reset the integration rule allows (130 us) derives every code again, every pixel ending within 0.85% of the target period in the logic bench. A pixel lit during calibration is trimmed for its photocurrent plus the reference: lit at 1 nA it ends 0.11% from the target period with its light on and 14.27% slow once dark (logic bench, listed case), which is why the pixels must be dark during calibration.
 
 Each request is shorter than a clock period, so its falling edge toggles a flip-flop of its own, which a two-flip-flop synchroniser brings into the clock domain.
+
+## Row model
+
+The row model (model/) is a real-number SystemVerilog pixel around the real macula_cal RTL. Each pixel integrates g(code) x (I + I_dark) - I_leak onto its membrane until the charge of a period Q, holds its request low until the acknowledge, and is dead for t_dead. Its pd node follows the weak-inversion diode, q_pd di/dt = i (i_in - i), from the current it had when the reference arrives. The model bench characterises the extracted pixel at its corner and draws 200 rows from what it finds.
+
+| Parameter | Taken from | Spread in the drawn rows |
+|---|---|---|
+| g(code), as the base and the five branches | operating points of 16 pixels over 32 codes at 6 nA and at 1 nA | each branch's share and the total drawn from the 16 |
+| Q at 6 nA and code 16 | steady firing of the 16 pixels | drawn from the 16 |
+| t_dead | the same runs | drawn from the 16 |
+| change of Q with the code | steady firing of one pixel at code 0 | none |
+| change of t_dead with the ramp | firing of one pixel at a second current | none |
+| I_dark, I_leak | operating points of the 16 | drawn from the 16 |
+| reference into pd | operating points of the 16 | one draw a row, shared by its pixels |
+| q_pd and pd's starting current | settling of one pixel from dark to 6 nA, judged at the mirror's output | none |
+
+Unknown to the model: the spread of the settling law and of the charge's change with the code (one instance each), correlations between the parameters (each is drawn on its own), a bias shared by the row other than the reference, and noise, since ngspice's devices are silent in a transient.
 
 ## Integration
 
@@ -114,7 +145,7 @@ Each request is shorter than a clock period, so its falling edge toggles a flip-
 | receiver | acknowledges each request, which holds until acknowledged |
 | trim, sel, ref_en levels | dvdd, shifted to avdd inside the blocks |
 
-The reset and SETTLE follow from the settling of the mirror's output after a selection from dark: 112.5 us to within 0.3% at tt and 100.6 us at ff (model bench, extracted pixel, the current into a held membrane), so 1300 cycles leave a margin of 15%. A shorter reset gives pixel 0 too little time, so its first count reads high, its MSB is kept and it ends fast. The pixels must be dark during calibration because the reference adds to the light that falls on the selected pixel, and 12 pA is 0.2% of the reference.
+The reset and SETTLE follow from the settling of the mirror's output after a selection from dark, judged on the current into a held membrane of the extracted pixel (model bench). The slowest measured is 112.5 us to within 0.3% at tt (signoff sim), so 1300 cycles leave a margin of 15%. The clean-clone CI run gave 110.5 and 111.8 us at tt and 101.1 and 107.2 us at ff, and ss gave 109.4 and 106.2 us (signoff sim). A shorter reset gives pixel 0 too little time, so its first count reads high, its MSB is kept and it ends fast. The pixels must be dark during calibration because the reference adds to the light that falls on the selected pixel, and 12 pA is 0.2% of the reference.
 
 The bias drives the gates of its starving and refractory diodes from followers on their drains, which closes two feedback loops. Their phase margin is the locked row bias_stability, whose bench is not built yet (signoff/pending). No block is self-biased, so no start-up row applies. The bias runs from iref, which the chip's bias generator provides.
 
@@ -171,5 +202,27 @@ Besides the specification's rows, signoff/macula.toml holds the pixel's own budg
 The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge tolerance of 1e-16 C, and the whole and idle benches with gear at reltol 1e-3 and the same charge tolerance. Without it the photodiode model's convergence test stopped some transients on a too small timestep as a pixel fired (doc/design_notes.rst). The node shunt and gmin are 1 fS, because at 1 pS the shunt loaded every inner node of the PSP devices and drew about 85 pA from pd at tt.
 
 `make mutants` applies each mutant of tests/mutants/ to a copy of the project, runs the logic bench and writes doc/mutants.rst. `make datasheet-plots` draws the datasheet's plots from the run folder of the last `make test`. `make layout` draws the pixel into build/gds/macula_pixel.gds, `make layout-png` renders doc/macula_pixel_layout.png, and `make crossings` runs each block's shortest bench at the crossings outside CI and writes doc/crossings.rst. `make spread` runs pixel_rate at tt over 32 mismatch seeds, in total and with mismatch on one group of devices at a time, and writes doc/untrimmed_spread.rst (about 2.5 hours on 4 cores). The recorded page ran the mirror, core and bias groups over 8 seeds only; without the bias the untrimmed spread is 3.26% one sigma against the 2.5% aim.
+
+### CPU time
+
+CI runs the two configurations one after the other, each on every core (JOBS, default nproc), and then prints each bench's runs and CPU time (scripts/cputime.py) from the time line that every run prints: ngspice's `rusage time` in a deck, and the CPU time of its child processes in a command bench. The clean-clone run on commit f1bd6d7 took 2146 s on 8 cores while other simulations ran beside it, so its times are longer than a quiet machine's. It printed:
+
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+| model | 6 | 52.3, and two ss runs stopped at their 20-minute time-out | 14.1 |
+| whole | 3 | 28.5 | 11.3 |
+| pixel_rate | 24 | 21.0 | 1.0 |
+| flow | 1 | 10.1 | 10.1 |
+| pixel_lin | 3 | 9.3 | 3.2 |
+| fault fault_circuit_model (model_agree) | 3 | 8.1 | 3.5 |
+| model_agree | 3 | 7.7 | 2.9 |
+| pixel_edge (both configurations) | 4 | 7.1 | 2.2 |
+| idle | 1 | 5.5 | 5.5 |
+| pixel_lin30 | 1 | 4.7 | 4.7 |
+| reference, trim, mirror | 9 | 3.5 | 0.9 |
+| fault fault_circuit (trim), fault fault_logic (logic), logic | 5 | 1.4 | 0.4 |
+| total | | 159.1, and about 40 for the two stopped runs | |
+
+The same benches measured one at a time on a quiet machine with `signoff sim` took about 0.6 (pixel_rate at ss), 2.2 (pixel_lin at ss), 3.3 (pixel_lin30), 1.2 to 1.6 (pixel_edge) and 4.7 to 6.1 (whole) core-minutes a run, and the model bench 11.5 at tt and about 20 at ss. CI is therefore over its 150 core-minutes, mostly in the model's characterisation (ci_time in signoff/pending).
 
 Open rows and parts that are not built yet are listed in signoff/pending, which CI prints.
