@@ -33,7 +33,7 @@ $(COSIM_LIB): $(COSIM_RTL) Makefile
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
 # the whole row with its logic at the typical corner
-whole: cosim
+whole: cosim layout
 	signoff sim signoff/macula.toml whole --corner tt_1v20_27c
 
 test: test-unit test-logic signoff
