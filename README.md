@@ -133,7 +133,7 @@ The row model (model/) is a real-number SystemVerilog pixel around the real macu
 | reference into pd | operating points of the 16 | one draw a row, shared by its pixels |
 | q_pd and pd's starting current | settling of one pixel from dark to 6 nA, judged at the mirror's output | none |
 
-Unknown to the model: the spread of the settling law and of the charge's change with the code (one instance each), correlations between the parameters (each is drawn on its own), a bias shared by the row other than the reference, and noise, since ngspice's devices are silent in a transient.
+Each characterised pixel has a bias and selector of its own, because decks of two or more pixel fixtures found no operating point without the transient fallback, so the drawn spreads include the bias's, which a real row shares among its pixels, and are an upper bound. Unknown to the model: the spread of the settling law and of the charge's change with the code (one instance each), correlations between the parameters (each is drawn on its own), a bias shared by the row other than the reference, and noise, since ngspice's devices are silent in a transient.
 
 ## Integration
 
