@@ -15,7 +15,7 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. Unless a row names another run, the figures come from the clean-clone CI run on commit f1bd6d7 (`bash .ci/run`, 2146 s on 8 cores, beside other simulations that loaded the machine), which ended SIGNOFF OPEN for macula and SIGNOFF PASS for macula_pixel. The model's figures at ss come from `signoff sim signoff/macula.toml model --corner ss_1v08_0c` on the same commit with the bench's time-out at 25 minutes, because in that CI run both ss samples stopped at the 20-minute time-out then set.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. Unless a row names another run, the figures come from the clean-clone CI run on commit f1bd6d7 (`bash .ci/run`, 2146 s on 8 cores, beside other simulations that loaded the machine), which ended SIGNOFF OPEN for macula and SIGNOFF PASS for macula_pixel. In that run both ss samples of the model bench stopped at the 20-minute time-out then set, so the model's ss figures come from `signoff sim signoff/macula.toml model --corner ss_1v08_0c` with a 25-minute time-out. A second clean-clone run on commit ef75c10, with that time-out, gave the same ss figures and the same verdicts in 1662 s.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
@@ -205,24 +205,24 @@ The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge toleran
 
 ### CPU time
 
-CI runs the two configurations one after the other, each on every core (JOBS, default nproc), and then prints each bench's runs and CPU time (scripts/cputime.py) from the time line that every run prints: ngspice's `rusage time` in a deck, and the CPU time of its child processes in a command bench. The clean-clone run on commit f1bd6d7 took 2146 s on 8 cores while other simulations ran beside it, so its times are longer than a quiet machine's. It printed:
+CI runs the two configurations one after the other, each on every core (JOBS, default nproc), and then prints each bench's runs and CPU time (scripts/cputime.py) from the time line that every run prints: ngspice's `rusage time` in a deck, and the CPU time of its child processes in a command bench. The clean-clone run on commit ef75c10 took 1662 s on 8 cores (exit 0) and printed:
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| model | 6 | 52.3, and two ss runs stopped at their 20-minute time-out | 14.1 |
-| whole | 3 | 28.5 | 11.3 |
-| pixel_rate | 24 | 21.0 | 1.0 |
-| flow | 1 | 10.1 | 10.1 |
-| pixel_lin | 3 | 9.3 | 3.2 |
-| fault fault_circuit_model (model_agree) | 3 | 8.1 | 3.5 |
-| model_agree | 3 | 7.7 | 2.9 |
-| pixel_edge (both configurations) | 4 | 7.1 | 2.2 |
-| idle | 1 | 5.5 | 5.5 |
-| pixel_lin30 | 1 | 4.7 | 4.7 |
-| reference, trim, mirror | 9 | 3.5 | 0.9 |
-| fault fault_circuit (trim), fault fault_logic (logic), logic | 5 | 1.4 | 0.4 |
-| total | | 159.1, and about 40 for the two stopped runs | |
+| model | 6 | 83.5 | 18.2 |
+| whole | 3 | 21.1 | 7.9 |
+| pixel_rate | 24 | 15.2 | 0.8 |
+| flow | 1 | 8.7 | 8.7 |
+| fault fault_circuit_model (model_agree) | 3 | 6.6 | 2.9 |
+| model_agree | 3 | 6.5 | 2.5 |
+| pixel_lin | 3 | 5.5 | 1.9 |
+| idle | 1 | 4.4 | 4.4 |
+| pixel_edge (both configurations) | 4 | 4.1 | 1.1 |
+| pixel_lin30 | 1 | 2.8 | 2.8 |
+| reference, trim, mirror | 9 | 2.1 | 0.6 |
+| fault fault_circuit (trim), fault fault_logic (logic), logic | 5 | 1.0 | 0.3 |
+| total | | 161.6 | |
 
-The same benches measured one at a time on a quiet machine with `signoff sim` took about 0.6 (pixel_rate at ss), 2.2 (pixel_lin at ss), 3.3 (pixel_lin30), 1.2 to 1.6 (pixel_edge) and 4.7 to 6.1 (whole) core-minutes a run, and the model bench 11.5 at tt and about 20 at ss. CI is therefore over its 150 core-minutes, mostly in the model's characterisation (ci_time in signoff/pending).
+CI is therefore over its 150 core-minutes, mostly in the model's characterisation (ci_time in signoff/pending). An earlier clean-clone run on commit f1bd6d7, beside other simulations, took 2146 s and stopped both ss runs of the model bench at the 20-minute time-out then set.
 
 Open rows and parts that are not built yet are listed in signoff/pending, which CI prints.
