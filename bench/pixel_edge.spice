@@ -5,7 +5,7 @@ macula-trim pixel firing, request edge, reset and charge per period
 .include ip/macula_bias.spice
 .include ip/macula_refsel.spice
 
-* receiver that acknowledges about 1 us late
+* receiver that acknowledges 30 us late, longer than a period at 1 nA
 .subckt receiver_late req_n ack vdd vss
 Rpull vdd req_n 100k
 Cline req_n vss 200f
@@ -14,7 +14,7 @@ Aack seen ack_digital ack_delay
 Aout [ack_digital] [ack_in] ack_bridge
 Xbuffer ack ack_in vdd vss sg13g2_buf_1
 .model seen_bridge adc_bridge(in_low={0.49*vdd} in_high={0.51*vdd})
-.model ack_delay d_inverter(rise_delay=1u fall_delay=20n)
+.model ack_delay d_inverter(rise_delay=30u fall_delay=20n)
 .model ack_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .ends receiver_late
 
@@ -89,7 +89,7 @@ save avdd dvdd req_bright ack_bright xbright.vmem xbright.vout xbright.kick i(vc
 
 * the slow membrane waits just under the threshold of the first spike
 stop when v(xbright.vout) > 0.1
-tran 0.5n 80u 0 20n
+tran 0.5n 140u 0 20n
 let last = length(time) - 1
 let supply = v(dvdd)[0]
 set supply = "$&supply"
@@ -110,8 +110,8 @@ resume
 alter vrelease_late dc = 0
 delete all
 
-* The run stops 300 ns after the bright pixel's fifth kick has ended, the last event that the figures
-* need. Only the first kick can have come by now, because a second needs a whole ramp.
+* The bright pixel fires five kicks. Only the first can have come by now, because a second needs a
+* whole ramp.
 let kick_half = $analog / 2
 let kick_seen = vecmax(v(xbright.kick)) gt kick_half
 let kick_done = kick_seen * (v(xbright.kick)[length(time) - 1] lt kick_half)
@@ -128,24 +128,33 @@ while $kicks lt $&kick_needed
   set kicks = "$&count"
 end
 
-* the slow pixel's kick has ended long before, but is waited for all the same
-let late_seen = vecmax(v(xlate.kick)) gt kick_half
-let late_done = late_seen * (v(xlate.kick)[length(time) - 1] lt kick_half)
-if late_done lt 0.5
-  stop when v(xlate.kick) > $&kick_half
-  resume
-  delete all
-  stop when v(xlate.kick) < $&kick_half
+* the bright pixel's last figure is taken 200 ns after its fifth kick
+let bright_done = time[length(time) - 1] + 300n
+stop when time > $&bright_done
+resume
+delete all
+
+* The slow pixel's request waits 30 us for its acknowledge. The run goes on to the end of that
+* wait whether or not the request holds, and then to the end of the reset. The bright pixel has
+* nothing left to measure and goes dark once the request has fallen, so the wait costs fewer steps.
+let half = $supply / 2
+if vecmin(v(req_late)) gt half
+  stop when v(req_late) < $&half
   resume
   delete all
 end
+meas tran late_fall when v(req_late)=$&half fall=1 from=$first_time
+alter ipd_bright dc = 0
+let wait_end = late_fall + 30.1u
+stop when time > $&wait_end
+resume
+delete all
 let end_time = time[length(time) - 1] + 300n
 stop when time > $&end_time
 resume
 delete all
 
 * request and acknowledge on dvdd, the pixel's own nodes on avdd
-let half = $supply / 2
 let level90 = $supply * 0.9
 let level10 = $supply * 0.1
 let analog_half = $analog / 2
@@ -213,10 +222,14 @@ meas tran edge_end when v(req_late)=$&level10 fall=1
 let req_fall = (edge_end - edge_start) * 1e9
 echo "req_fall_ns = $&req_fall"
 
-* request held through the late acknowledge
-meas tran late_fall when v(req_late)=$&half fall=1 from=$first_time
+* request held through the whole wait, up to the acknowledge or, where none came, the run's end
 let hold_from = late_fall + 10e-9
-meas tran late_peak max v(req_late) from=$&hold_from to=$&ack_late_rise
+let ack_late_seen = vecmax(v(ack_late)) gt half
+let hold_to = time[length(time) - 1]
+if ack_late_seen
+  let hold_to = ack_late_rise
+end
+meas tran late_peak max v(req_late) from=$&hold_from to=$&hold_to
 let held = late_peak lt half
 echo "req_held = $&held"
 

@@ -248,6 +248,32 @@ Rate-dependent run past the threshold
    together; linearity at ss and the firing and dead-time budgets stay
    open until then.
 
+Request released while it waits
+   With the acknowledge withheld, the request at ff and 70 C rose again
+   5.0 us after it fell and the pixel reset itself (pixel_edge with the
+   acknowledge 30 us late, extracted pixel). While the request waited,
+   vout held the top reset switch closed, so the off acknowledge switch
+   (2 um by 0.5 um) had the whole kicked membrane across it with its
+   source at avss. Its off current, about 12 nA at ff and 70 C, drained the
+   membrane down to the first stage's threshold. tt and ss held the whole
+   30 us. The late acknowledge of pixel_edge used to come 1 us after the
+   request, shorter than the 4 to 6 us that the leak needs, so the row
+   passed. The top switch now closes only while vout and ack are both high,
+   through a pass gate that ack opens, and its gate is held at avss
+   otherwise. The node under it rests at avdd whenever it is open, so
+   nothing drains the waiting membrane, and the request holds the 30 us at
+   every corner. A second lift on that node gated by ack, with the top
+   switch left on vout, was set aside without a run, because the closed
+   switch would feed the waiting membrane from avdd and lengthen the late
+   reset. The closing switch no longer shares the lifted node's charge into
+   the membrane at firing, so the charge of a steady 10 nA period rose from
+   49.1, 54.0 and 43.8 fC to 52.7, 57.2 and 47.9 fC at tt, ss and ff, and
+   the reset takes 34.8, 45.3 and 25.3 ns instead of 31.6, 41.9 and
+   22.2 ns (signoff sim of pixel_edge on the extracted pixel). pixel_edge
+   now runs to the end of the wait, with the bright pixel dark once the
+   request has fallen, which takes about 6 minutes a run at tt instead of 4
+   (signoff sim beside other runs).
+
 Reference and selector
 ----------------------
 

@@ -184,9 +184,8 @@ is listed in ``signoff/pending`` and does not exist yet.
    * - R18
      - The reset stack leaked 155 pA out of vmem at ff and 70 C.
      - medium
-     - Only the top switch's 3 um of drain touches vmem. A request waiting
-       for its acknowledge at ff lost 1.85 nA through a 0.13 um acknowledge
-       switch (P2), which is now 0.5 um long.
+     - Only the top switch's 3 um of drain touches vmem, and the switch is
+       open while a request waits for its acknowledge (P2).
      - mirror (row vmem_dark, the membrane's current beyond the mirrored
        photocurrent at 5 pA, which nets the reset stack's leakage against
        the mirror's output near zero gate voltage; 122.7 pA at ff, pending).
@@ -249,13 +248,11 @@ difference.
      - mirror (rows mirror_gain_spread and vmem_dark), pixel_lin; both
        rows in pending
    * - P2
-     - While a request waits for its acknowledge at ff and 70 C, vmem
-       drains through the off 0.13 um acknowledge switch into the reset
-       source and the request falls by itself after 25 us.
-     - medium
-     - The acknowledge switch is 0.5 um long.
-     - pixel_edge (req_held after a 1 us late acknowledge); a 25 us hold
-       case is not built
+     - At ff and 70 C the off acknowledge switch drained a waiting
+       membrane, so the request released after 5 us.
+     - high
+     - The top switch closes only while vout and ack are both high.
+     - pixel_edge (req_held over a 30 us wait)
    * - P3
      - pd settles slowly when the reference is switched on (98% after
        about 60 us at tt), so the first count after a 50 us reset is low.

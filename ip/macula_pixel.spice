@@ -194,7 +194,7 @@ XCfb kick vmem cap_cmim w=3.63u l=3.63u $ 20 fF, driven rail to rail so each kic
 
 * acknowledge at avdd
 XMack_invp ack_n ack avdd avdd sg13_lv_pmos w=0.15u l=1u $ long to cut the leak when dvdd sits under avdd
-XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u $ drives three small gates
+XMack_invn ack_n ack avss avss sg13_lv_nmos w=0.15u l=0.13u $ drives five small gates
 
 * first stage, sets the threshold
 XMup1 starved vmem avdd avdd sg13_lv_pmos w=0.15u l=1u $ 20 nA at avdd less 0.3 to 0.5 V keeps the ramp 0.26 V under avdd at ff
@@ -241,11 +241,16 @@ XMn6 gate drive avss avss sg13_lv_nmos w=1u l=0.13u $ releases the request withi
 XMreq req_n gate avss avss sg13_lv_nmos w=2u l=0.13u $ well over 40 uA plus the pull-up at ss, 1.08 V, 0 C
 
 * reset
-* The source sits under two switches with its own source on avss, so the acknowledge does not
-* kick vrefr, and only the top switch's 3 um of drain touches vmem. Between spikes the node under
-* the top switch is held at avdd, so closing it adds charge to vmem instead of taking it.
-XMreset_top vmem vout reset_drain avss sg13_lv_nmos w=3u l=0.13u $ wide, its gate rises only 0.25 V over vmem at ss
-XMreset_lift reset_drain vout avdd avdd sg13_lv_pmos w=0.15u l=0.5u $ keeps the switch node up between spikes
-XMreset_ack reset_drain ack reset_mid avss sg13_lv_nmos w=2u l=0.5u $ long, it holds the kicked membrane off the source while the request waits
+* The top switch closes only while vout and ack are both high, through a pass gate that ack opens.
+* Between spikes and while a request waits its gate is held at avss and the node under it rests at
+* avdd, so the open switch holds the kicked membrane instead of draining it. The source sits under two
+* switches with its own source on avss, so the acknowledge does not kick vrefr, and only the top
+* switch's 3 um of drain touches vmem.
+XMreset_pass_n reset_gate ack vout avss sg13_lv_nmos w=0.3u l=0.13u $ takes the switch's gate down with vout at the end of the reset
+XMreset_pass_p reset_gate ack_n vout avdd sg13_lv_pmos w=0.5u l=0.13u $ lifts the switch's gate to avdd within a nanosecond of ack
+XMreset_clear reset_gate ack_n avss avss sg13_lv_nmos w=0.15u l=0.13u $ holds the gate down while ack is low, minimum size
+XMreset_top vmem reset_gate reset_drain avss sg13_lv_nmos w=3u l=0.13u $ wide, its gate rises only 0.25 V over vmem at ss
+XMreset_lift reset_drain reset_gate avdd avdd sg13_lv_pmos w=0.15u l=0.5u $ keeps the switch node up while the switch is open
+XMreset_ack reset_drain ack reset_mid avss sg13_lv_nmos w=2u l=0.5u $ long, for a small leak from the lifted node between spikes
 XMreset_src reset_mid vrefr avss avss sg13_lv_nmos w=1u l=2u m=10 $ 10 bias units, about 1.6 uA
 .ends macula_pixel

@@ -52,7 +52,9 @@ CORE_NMOS = [
     ("XMn4", 0.5, 0.13, 1, "kick", "vout_b", "avss"),
     ("XMn3", 0.3, 0.13, 1, "vout_b", "vout", "avss"),
     ("XMreset_ack", 2.0, 0.5, 1, "reset_mid", "ack", "reset_drain"),
-    ("XMreset_top", 3.0, 0.13, 1, "reset_drain", "vout", "vmem"),
+    ("XMreset_top", 3.0, 0.13, 1, "reset_drain", "reset_gate", "vmem"),
+    ("XMreset_pass_n", 0.3, 0.13, 1, "vout", "ack", "reset_gate"),
+    ("XMreset_clear", 0.15, 0.13, 1, "reset_gate", "ack_n", "avss"),
     ("XMstarve2", 1.0, 2.0, 1, "avss", "vbn_starve", "foot2"),
     ("XMdown2", 0.3, 0.13, 1, "foot2", "starved", "vout"),
     ("XMdown2_reset", 0.5, 0.13, 1, "vout", "starved", "foot2_reset"),
@@ -71,7 +73,8 @@ CORE_PMOS = [
     ("XMp5", 0.6, 0.13, 1, "drive", "kick", "avdd"),
     ("XMp4", 1.0, 0.13, 1, "kick", "vout_b", "avdd"),
     ("XMp3", 0.5, 0.13, 1, "vout_b", "vout", "avdd"),
-    ("XMreset_lift", 0.15, 0.5, 1, "avdd", "vout", "reset_drain"),
+    ("XMreset_lift", 0.15, 0.5, 1, "avdd", "reset_gate", "reset_drain"),
+    ("XMreset_pass_p", 0.5, 0.13, 1, "vout", "ack_n", "reset_gate"),
     ("XMup2", 0.5, 0.13, 1, "vout", "starved", "avdd"),
     ("XMkeep_switch", 0.5, 0.13, 1, "avdd", "ack_n", "keep"),
     ("XMkeep", 0.5, 0.13, 1, "keep", "vout", "starved"),
@@ -86,7 +89,7 @@ CORE_ALIGN = {"XMack_invp": ("XMack_invn", 0.1), "XMp6": ("XMn6", 0), "XMp3": ("
 STRAP_RIGHT = {"XMreset_src"}
 # local tracks from the pmos side down, starved lowest beside the quiet feet and away from vout;
 # the other nets rise straight to the channel
-CORE_TRACKS = ["gate kick keep starved_boost", "vout", "drive vout_b reset_drain", "ack_n", "reset_mid regen_limit",
+CORE_TRACKS = ["gate kick keep starved_boost", "reset_gate", "vout", "drive vout_b reset_drain", "ack_n", "reset_mid regen_limit",
                "foot2 foot2_reset regen foot1 foot1_boost", "starved"]
 
 # rows beside the mirror face down onto the channel, rows under it face up; each row is a run

@@ -142,7 +142,7 @@ Each characterised pixel has a bias and selector of its own, because decks of tw
 | rst_n low after the later of its assertion and iref becoming valid, on every reset | at least 130 us (SETTLE clock periods) |
 | iref | 6 nA into the IP |
 | photocurrents during calibration | dark, differing from pixel to pixel by 12 pA or less |
-| receiver | acknowledges each request, which holds until acknowledged |
+| receiver | acknowledges each request, which holds until acknowledged (pixel_edge waits 30 us) |
 | trim, sel, ref_en levels | dvdd, shifted to avdd inside the blocks |
 
 The reset and SETTLE follow from the settling of the mirror's output after a selection from dark, judged on the current into a held membrane of the extracted pixel (model bench). The slowest measured is 112.5 us to within 0.3% at tt (signoff sim), so 1300 cycles leave a margin of 15%. The clean-clone CI run gave 110.5 and 111.8 us at tt and 101.1 and 107.2 us at ff, and ss gave 109.4 and 106.2 us (signoff sim). A shorter reset gives pixel 0 too little time, so its first count reads high, its MSB is kept and it ends fast. The pixels must be dark during calibration because the reference adds to the light that falls on the selected pixel, and 12 pA is 0.2% of the reference.
@@ -183,7 +183,7 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 | whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count, period_6n_us and code_needed beside it; pd0 starts at its 6 nA level, as after a reset that meets the integration rule |
 | pixel_rate | pixel, bias, selector, row loads | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner, with the 6 nA rate and the ratio of the two (ratio_spread) |
 | pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA), rates counted from the second request |
-| pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 1 us late acknowledge), req_held, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead (firing_time_10n, firing_time_100p, dead_time, kick_swing) |
+| pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 30 us late acknowledge), req_held over the 30 us wait, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead (firing_time_10n, firing_time_100p, dead_time, kick_swing) |
 | trim | pixel, bias | step_min_pct, step_max_pct over 32 codes at 6 nA, from operating points |
 | trim_rate | pixel, bias | rate steps at codes 0, 15, 16, 17 and 31 at 6 nA by transient |
 | mirror | pixel, bias, selector | mirror gain at 100 pA, 1 nA and 10 nA and their spread (mirror_gain_spread), the membrane's current beyond the mirrored photocurrent at 5 pA (vmem_dark), the input diode's drain voltage |
