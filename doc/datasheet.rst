@@ -104,6 +104,9 @@ where Q is the charge of a period (the kick plus the reset's overshoot) and
 t_dead the time from the threshold to the end of the reset. g(code) is
 (28 + code)/20 of the input diode's current, so code 16 gives 2.2 and one
 code is 1/44 of the mid-code gain.
+Pixels that fire together disturb the shared vbn_starve line, which
+lengthens their periods and raises the supply current, and the row model
+leaves this out.
 
 Calibration starts at reset release. The controller holds pixel 0 on the
 reference with every code at 10000 while reset is asserted. For each bit from
@@ -321,7 +324,7 @@ every corner are in the second table.
      - 2.2638
      - 2.275
      - met on the schematic
-   * - analog supply current, all pixels at 1 nA after done, clock stopped
+   * - analog supply current, all pixels at 1 nA after done, clock stopped, with the pixels firing out of step
      - at most 0.6
      - 0.46345
      - uA
@@ -483,7 +486,8 @@ bias and selector as schematics.
 .. figure:: datasheet_rate.png
 
    Rate against photocurrent at mid code at the three corners (pixel_lin),
-   and each rate's distance from the straight-line fit. The limit is 5%.
+   and each rate's distance from the straight line fitted by least squares
+   on the relative error, with a free offset. The limit is 5%.
 
 .. figure:: datasheet_trim.png
 

@@ -277,3 +277,10 @@ difference.
      - low
      - Not fixed; one handshake clears it.
      - latch_below_threshold in pending
+   * - P7
+     - The documents gave the supply current and period only for pixels
+       firing apart, the bias loops' margin only as unbuilt, and no
+       linearity fit.
+     - low
+     - Each is now stated.
+     - documents; bias_stability in pending

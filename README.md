@@ -36,7 +36,7 @@ Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extr
 | reset_time | at most 50 ns | 31.6 ns (tt), 41.9 ns (ss), 22.2 ns (ff) | extracted, pixel_edge | met |
 | request_hold | held (1) | 1 (tt, ss, ff) | extracted, pixel_edge | met |
 | trim_step_min, trim_step_max | 1% to 3.5% | 2.256 to 2.275% | extracted, trim | met |
-| supply_current | at most 0.6 uA | 0.463 uA | extracted, idle | met |
+| supply_current | at most 0.6 uA | 0.463 uA, with the pixels firing out of step | extracted, idle | met |
 | logic_bench | no failure | 11 failures, every one a calibration of 1.71 to 1.83 ms | logic | missed, SETTLE covers the slow pd settling |
 | logic_reset | no unknown output | 0 | logic | met |
 | flow_violations | none | 0 | flow | met |
@@ -147,7 +147,7 @@ Each characterised pixel has a bias and selector of its own, because decks of tw
 
 The reset and SETTLE follow from the settling of the mirror's output after a selection from dark, judged on the current into a held membrane of the extracted pixel (model bench). The slowest measured is 112.5 us to within 0.3% at tt (signoff sim), so 1300 cycles leave a margin of 15%. The clean-clone CI run gave 110.5 and 111.8 us at tt and 101.1 and 107.2 us at ff, and ss gave 109.4 and 106.2 us (signoff sim). A shorter reset gives pixel 0 too little time, so its first count reads high, its MSB is kept and it ends fast. The pixels must be dark during calibration because the reference adds to the light that falls on the selected pixel, and 12 pA is 0.2% of the reference.
 
-The bias drives the gates of its starving and refractory diodes from followers on their drains, which closes two feedback loops. Their phase margin is the locked row bias_stability, whose bench is not built yet (signoff/pending). No block is self-biased, so no start-up row applies. The bias runs from iref, which the chip's bias generator provides.
+The bias drives the gates of its starving and refractory diodes from followers on their drains, which closes two feedback loops. Their phase margin is the locked row bias_stability. Its bench is not built yet, and the loops as built fall short of 45 degrees, the vrefr loop at ss and the vbn_starve loop at ff. No block is self-biased, so no start-up row applies. The bias runs from iref, which the chip's bias generator provides.
 
 ## Tools
 
@@ -182,7 +182,7 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 |---|---|---|
 | whole | row, macula_cal through d_cosim, kit buffers | first_decision_us, with first_count, period_6n_us and code_needed beside it; pd0 starts at its 6 nA level, as after a reset that meets the integration rule |
 | pixel_rate | pixel, bias, selector, row loads | rate_khz at 1 nA and code 16, 8 mismatch samples at each corner, with the 6 nA rate and the ratio of the two (ratio_spread) |
-| pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA), rates counted from the second request |
+| pixel_lin, pixel_lin30 | pixel, bias | lin_error_pct over 7 currents from 100 pA (12 from 30 pA), the largest distance from the straight line fitted by least squares on the relative error, with a free offset, rates counted from the second request |
 | pixel_edge | pixel, bias, selector, row loads | req_fall_ns at 100 pA, reset_ns (ack to the membrane within 5 mV of its post-reset level, normal and 30 us late acknowledge), req_held over the 30 us wait, with q_fc, cmem_ff, kick_swing, vthr_mv, t_fire and t_dead (firing_time_10n, firing_time_100p, dead_time, kick_swing) |
 | trim | pixel, bias | step_min_pct, step_max_pct over 32 codes at 6 nA, from operating points |
 | trim_rate | pixel, bias | rate steps at codes 0, 15, 16, 17 and 31 at 6 nA by transient |
