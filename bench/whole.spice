@@ -177,8 +177,8 @@ Xb_trim7_4 trim7_4 t7_4_l dvdd 0 sg13g2_buf_1
 
 * The figures are clock counts, so 1e-3 is enough, and 1e-4 triples the run time. The photodiode
 * model stops the run on a too small timestep as a pixel fires unless chgtol keeps the steps short
-* ahead of the edge.
-.option reltol=1e-3 itl4=100 method=gear abstol=1e-12 chgtol=1e-16
+* ahead of the edge, and with gear it still stopped at ss as pixel 0 fired.
+.option reltol=1e-3 itl4=100 method=trap abstol=1e-12 chgtol=1e-16
 
 .control
 save req_n0 req_n1 sel0 sel1 trim0_3 trim0_4 rst_a

@@ -402,6 +402,16 @@ Largest step of the linearity runs
    its first time point at tt. Both benches keep the 4000th. pixel_rate's
    200 ns step matched a 5 ns run within 0.02% at tt.
 
+Whole bench stopped at ss
+   With the reset switch gated by ack, the whole bench at ss stopped on a
+   too small timestep at pd0's photodiode 1.3 us after reset release, as
+   pixel 0 fired (gear, reltol 1e-3, chgtol 1e-16). Trap at the same
+   tolerances ran through at ss (first decision 21.35 us, count 197) and at
+   tt and ff (counts 186 and 168, against 188 and 168 with gear), in about
+   two thirds of gear's time. A charge tolerance of 1e-17 C or reltol
+   5e-4 with gear had not reached the decision after 17 CPU minutes. The
+   whole bench now runs with trap.
+
 Logic
 -----
 
