@@ -274,6 +274,19 @@ Request released while it waits
    request has fallen, which takes about 6 minutes a run at tt instead of 4
    (signoff sim beside other runs).
 
+Calibration error at ss after the gated reset switch
+   With the larger charge of a period, the model bench at ss (signoff sim
+   on commit 26835fe, time-out lifted in a local copy of the
+   configuration) left 14 of the 1600 pixels of its second sample at
+   code 31, and cal_error there rose to 7.83% against 4.5%, where the
+   first sample gives 2.60% and tt and ff stay under 2.6%. The untrimmed
+   worst pixel at ss is 38.5% off the target, beyond the trim's 35%. The
+   trimmed p95 mismatch at ss fell from 1.82 and 1.98% to 1.58 and 1.71%.
+   Not yet fixed. Restoring the mid-code gain to the charge of a period
+   (19 input units instead of 20) would bring the nominal pixel back to
+   the middle of the trim range; it needs the mirror array redrawn and
+   every row run again.
+
 Reference and selector
 ----------------------
 

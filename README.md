@@ -15,28 +15,28 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. Unless a row names another run, the figures come from the clean-clone CI run on commit f1bd6d7 (`bash .ci/run`, 2146 s on 8 cores, beside other simulations that loaded the machine), which ended SIGNOFF OPEN for macula and SIGNOFF PASS for macula_pixel. In that run both ss samples of the model bench stopped at the 20-minute time-out then set, so the model's ss figures come from `signoff sim signoff/macula.toml model --corner ss_1v08_0c` with a 25-minute time-out. A second clean-clone run on commit ef75c10, with that time-out, gave the same ss figures and the same verdicts in 1662 s.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. Unless a row names another run, the figures come from the clean-clone CI run on commit 1041837 (`bash .ci/run` with CI=true and an empty HOME, beside other simulations). That run ended SIGNOFF FAIL for macula and SIGNOFF PASS for macula_pixel. Its whole bench stopped at ss on a too small timestep and now integrates with trap, so the whole figures come from `signoff sim signoff/macula.toml whole` with trap at each corner. Every model run there stopped at the bench's 25-minute time-out (ci_time in signoff/pending), so the model's figures come from `signoff sim` of the model bench on commit 26835fe with the time-out lifted in a local copy of the configuration. cal_error misses at ss in the second sample (7.83%), where the pixel's larger charge of a period leaves 14 of its 1600 pixels at code 31, the top of the trim range.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| rate_mismatch, p95 of 200 rows at 1 nA | at most 1.5% | 1.35%, 1.35% (tt), 1.82%, 1.98% (ss), 1.04%, 1.01% (ff), two mismatch samples each | model, extracted pixel | missed at ss, the dead time's spread |
-| rate_mismatch_median (stretch) | at most 0.75% | 0.90%, 0.93% (tt), 1.25%, 1.29% (ss), 0.77%, 0.73% (ff) | model | printed |
-| rate_mismatch_untrimmed, p95 at mid code | printed | 3.62%, 2.78% (tt), 4.26%, 3.06% (ss), 3.18%, 3.38% (ff) | model | printed |
-| cal_time, worst of 200 rows | at most 1.5 ms | 1.845, 1.842 ms (tt), 1.853, 1.876 ms (ss), 1.847, 1.845 ms (ff) | model | missed, SETTLE covers the slow pd settling |
-| cal_error, worst pixel against the target period | at most 4.5% | 2.20%, 1.83% (tt), 1.77%, 2.85% (ss), 1.91%, 1.86% (ff) | model | met |
-| cal_error_untrimmed, at mid code | printed | 15.6%, 16.6% (tt), 26.9%, 31.9% (ss), 18.6%, 16.1% (ff) | model | printed |
-| model_agreement, 1 nA rate at codes 0, 16, 31 | at most 2% | 0.79% (tt), 0.33% (ss), 0.52% (ff) | model against extracted, model_agree | met |
-| first_decision_tt, first_decision | at most 35 us | 20.35 us (tt), 19.85 us (ss), 19.95 us (ff) | extracted, whole | met |
+| rate_mismatch, p95 of 200 rows at 1 nA | at most 1.5% | 1.14%, 1.09% (tt), 1.58%, 1.71% (ss), 0.93%, 0.90% (ff), two mismatch samples each | model, extracted pixel | missed at ss, the dead time's spread |
+| rate_mismatch_median (stretch) | at most 0.75% | 0.78%, 0.78% (tt), 1.12%, 1.15% (ss), 0.71%, 0.64% (ff) | model | printed |
+| rate_mismatch_untrimmed, p95 at mid code | printed | 3.10%, 4.10% (tt), 3.48%, 4.49% (ss), 2.80%, 4.10% (ff) | model | printed |
+| cal_time, worst of 200 rows | at most 1.5 ms | 1.840, 1.831 ms (tt), 1.879, 1.896 ms (ss), 1.856, 1.846 ms (ff) | model | missed, SETTLE covers the slow pd settling |
+| cal_error, worst pixel against the target period | at most 4.5% | 2.09%, 1.83% (tt), 2.60%, 7.83% (ss), 2.51%, 1.74% (ff) | model | missed at ss in the second sample |
+| cal_error_untrimmed, at mid code | printed | 20.7%, 23.3% (tt), 31.4%, 38.5% (ss), 13.3%, 16.0% (ff) | model | printed |
+| model_agreement, 1 nA rate at codes 0, 16, 31 | at most 2% | 0.65% (tt), 0.40% (ss), 0.50% (ff) | model against extracted, model_agree | met |
+| first_decision_tt, first_decision | at most 35 us | 22.15 us (tt), 21.35 us (ss), 17.35 us (ff) | extracted, whole (signoff sim with trap) | met |
 | first_decision_model | agrees (1) | not built | whole | pending |
 | bias_stability | at least 45 degrees | not built | bias_loop | pending |
-| untrimmed_rate | 31.25 to 52.08 kHz | 37.7 to 43.0 kHz (tt), 36.3 to 42.1 kHz (ss), 40.6 to 46.1 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met |
-| linearity | at most 5% | 3.61% (tt), 6.79% (ss), 0.57% (ff) | extracted, pixel_lin | missed at ss |
-| linearity_30p (stretch) | at most 5% | 4.72% (tt) | extracted, pixel_lin30 | met |
-| request_edge | at most 10 ns | 0.45 ns (ss) | extracted, pixel_edge | met |
-| reset_time | at most 50 ns | 31.6 ns (tt), 41.9 ns (ss), 22.2 ns (ff) | extracted, pixel_edge | met |
-| request_hold | held (1) | 1 (tt, ss, ff) | extracted, pixel_edge | met |
-| trim_step_min, trim_step_max | 1% to 3.5% | 2.256 to 2.275% | extracted, trim | met |
-| supply_current | at most 0.6 uA | 0.463 uA, with the pixels firing out of step | extracted, idle | met |
+| untrimmed_rate | 31.25 to 52.08 kHz | 35.6 to 42.4 kHz (tt), 34.7 to 42.5 kHz (ss), 37.6 to 43.8 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met |
+| linearity | at most 5% | 3.39% (tt), 6.65% (ss), 0.34% (ff) | extracted, pixel_lin | missed at ss |
+| linearity_30p (stretch) | at most 5% | 4.46% (tt) | extracted, pixel_lin30 | met |
+| request_edge | at most 10 ns | 0.44 ns (ss) | extracted, pixel_edge | met |
+| reset_time | at most 50 ns | 34.8 ns (tt), 45.3 ns (ss), 25.3 ns (ff) | extracted, pixel_edge | met |
+| request_hold | held (1) over a 30 us wait | 1 (tt, ss, ff) | extracted, pixel_edge | met |
+| trim_step_min, trim_step_max | 1% to 3.5% | 2.253 to 2.274% | extracted, trim | met |
+| supply_current | at most 0.6 uA | 0.465 uA, with the pixels firing out of step | extracted, idle | met |
 | logic_bench | no failure | 11 failures, every one a calibration of 1.71 to 1.83 ms | logic | missed, SETTLE covers the slow pd settling |
 | logic_reset | no unknown output | 0 | logic | met |
 | flow_violations | none | 0 | flow | met |
@@ -46,13 +46,13 @@ The project's own budget rows, from the pixel's plan:
 
 | Row | Budget | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| firing_time_10n, threshold to the kick at 10 nA | at most 80 ns | 496 ns | 688 ns | 306 ns | missed |
-| firing_time_100p, vout leaving avss to the kick | at most 80 ns | 356 ns | 534 ns | 76 ns | missed at tt and ss |
-| dead_time at 10 nA | at most 150 ns | 550 ns | 752 ns | 350 ns | missed |
+| firing_time_10n, threshold to the kick at 10 nA | at most 80 ns | 505 ns | 701 ns | 313 ns | missed |
+| firing_time_100p, vout leaving avss to the kick | at most 80 ns | 387 ns | 563 ns | 78 ns | missed at tt and ss |
+| dead_time at 10 nA | at most 150 ns | 561 ns | 768 ns | 360 ns | missed |
 | kick_swing over avdd before ack | at least 0.95 | 1.01 | 1.01 | 1.00 | met |
-| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.63% | 1.14% | 0.27% | missed at tt and ss (signoff judges the statistic at tt; ss and ff are computed from the same run's eight ratios) |
-| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 5.3% | 0.53% | 40.8% | missed at tt and ff |
-| vmem_dark, membrane current beyond the mirrored 5 pA | within 10 pA | 15.1 pA | 3.4 pA | 122.7 pA | missed at tt and ff |
+| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.68% | 1.12% | 0.36% | missed at tt and ss (signoff judges the statistic at tt; ss and ff are computed from the same run's eight ratios) |
+| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 4.9% | 0.49% | 40.9% | missed at tt and ff |
+| vmem_dark, membrane current beyond the mirrored 5 pA | within 10 pA | 15.9 pA | 3.6 pA | 122.1 pA | missed at tt and ff |
 | reference_current into the selected pd | within 3% | +0.29% | +0.16% | +3.77% (its operating point converged only through the transient fallback) | missed at ff |
 | diode_margin over 4 UT | at least 0 | 80.7 mV | 94.4 mV | 20.9 mV | met |
 
@@ -60,23 +60,23 @@ Further figures of the pixel and the row, from the same CI run:
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Source |
 |---|---|---|---|---|
-| charge of a steady period at 10 nA, q_fc | 49.1 fC | 54.0 fC | 44.0 fC | pixel_edge |
-| membrane capacitance, cmem_ff | 193 fF | 206 fF | 183 fF | pixel_edge |
-| firing threshold (100 pA ramp) | 832 mV | 644 mV | 1041 mV | pixel_edge |
-| charge at 6 nA and code 16, 16 pixels | 51.9, 51.7 fC | 52.1, 51.8 fC | 49.8, 49.5 fC | model, two samples |
-| t_dead at 6 nA, mean and sigma of 16 pixels | 661 ns, 35 ns | 911 ns, 54 ns | 410 ns, 18 ns | model, first sample |
-| mirror output settled to 0.3% from dark | 110.5, 111.8 us | 109.4, 106.2 us | 101.1, 107.2 us | model, one pixel a sample |
-| whole bench, first count (target 183) and code needed | 176, 14.3 | 189, 17.4 | 158, 10.0 | whole |
+| charge of a steady period at 10 nA, q_fc | 52.7 fC | 57.2 fC | 47.9 fC | pixel_edge |
+| membrane capacitance, cmem_ff | 200 fF | 212 fF | 190 fF | pixel_edge |
+| firing threshold (100 pA ramp) | 831 mV | 644 mV | 1041 mV | pixel_edge |
+| charge at 6 nA and code 16, 16 pixels | 54.9, 54.5 fC | 54.6, 54.2 fC | 53.2, 52.6 fC | model, two samples |
+| t_dead at 6 nA, mean and sigma of 16 pixels | 674 ns, 29 ns | 933 ns, 48 ns | 418 ns, 15 ns | model, first sample |
+| mirror output settled to 0.3% from dark | 109.5, 110.8 us | 108.4, 104.2 us | 100.6, 107.7 us | model, one pixel a sample |
+| whole bench, first count (target 183) and code needed | 186, 16.7 | 197, 19.4 | 168, 12.4 | whole (signoff sim with trap) |
 
-The charge of a period is within 12% of tt at each corner, and the kick swings rail to rail. The whole bench starts pd0 at its 6 nA level, as after a reset that meets the integration rule, and pixel 0 then runs a 6 nA period of 4.42 us at tt against 4.58 us for the lone pixel of pixel_rate (row_agreement in signoff/pending). The untrimmed spread at tt over 32 seeds is 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst). `make crossings` on the drawn pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
+The charge of a period is within 10% of tt at each corner, and the kick swings rail to rail. The whole bench starts pd0 at its 6 nA level, as after a reset that meets the integration rule, and pixel 0 then runs a 6 nA period of 4.67 us at tt (row_agreement in signoff/pending). The untrimmed spread at tt over 32 seeds was 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst, run before the top reset switch was gated by ack). `make crossings` on an earlier drawing of the pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
 
-The drawn pixel (doc/macula_pixel_layout.png) measures 153.7 x 78.3 um (macula_pixel.area_um2 = 12025) and passes DRC, LVS and the C-only extraction, and signoff ends SIGNOFF PASS for it. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. The four planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min; a mirror unit's drain on the wrong branch in the drawing alone fails LVS; the MSB branch's join and dump gates swapped fails model_agreement (4.45% at tt); and the request toggles cleared by rst_n again fail logic_reset.
+The drawn pixel (doc/macula_pixel_layout.png) measures 157.0 x 78.8 um (macula_pixel.area_um2 = 12360) and passes DRC, LVS and the C-only extraction, and signoff ends SIGNOFF PASS for it. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. The four planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min; a mirror unit's drain on the wrong branch in the drawing alone fails LVS; the MSB branch's join and dump gates swapped fails model_agreement (4.45% at tt); and the request toggles cleared by rst_n again fail logic_reset.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (20 input, 28 + 1..16 output), each trim unit with its own join and dump switch, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches |
+| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (20 input, 28 + 1..16 output), each trim unit with its own join and dump switch, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches, the upper one closed only while vout and ack are both high |
 | macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA in its diode, 104 to 133 nA in a pixel unit over the corners, ten units reset a pixel) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
