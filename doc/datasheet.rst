@@ -152,7 +152,9 @@ Electrical characteristics
 --------------------------
 
 The table below is signoff's own (spec/table.md), copied from the clean-clone
-CI run on commit f1bd6d7. It gives the worst figure of each row over the
+CI run on commit f1bd6d7, on the pixel before its top reset switch was gated
+by ack. The README's results hold the figures of the present pixel, and the
+table and the curves are to be drawn again from a complete CI run. It gives the worst figure of each row over the
 corners and mismatch samples, where it lies, and the least and greatest
 values. Every pixel figure is from the extracted pixel, with the bias and the
 selector as schematics, which signoff's status calls "on the schematic". The
@@ -513,7 +515,7 @@ Layout
 
 .. figure:: macula_pixel_layout.png
 
-   The drawn pixel (layout/macula_pixel.py), 153.7 x 78.3 um.
+   The drawn pixel (layout/macula_pixel.py), 157.0 x 78.8 um.
 
 The pixel is drawn by a klayout.db script with the kit's PCells. The trim
 mirror is one common-centroid array of equal units, and every trim unit has
