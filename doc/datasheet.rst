@@ -102,7 +102,7 @@ The period is
 
 where Q is the charge of a period (the kick plus the reset's overshoot) and
 t_dead the time from the threshold to the end of the reset. g(code) is
-(28 + code)/20 of the input diode's current, so code 16 gives 2.2 and one
+(28 + code)/19 of the input diode's current, so code 16 gives 2.32 and one
 code is 1/44 of the mid-code gain.
 Pixels that fire together disturb the shared vbn_starve line, which
 lengthens their periods and raises the supply current, and the row model
@@ -515,7 +515,7 @@ Layout
 
 .. figure:: macula_pixel_layout.png
 
-   The drawn pixel (layout/macula_pixel.py), 157.0 x 78.8 um.
+   The drawn pixel (layout/macula_pixel.py), 157.0 x 80.9 um.
 
 The pixel is drawn by a klayout.db script with the kit's PCells. The trim
 mirror is one common-centroid array of equal units, and every trim unit has

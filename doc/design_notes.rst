@@ -279,13 +279,18 @@ Calibration error at ss after the gated reset switch
    on commit 26835fe, time-out lifted in a local copy of the
    configuration) left 14 of the 1600 pixels of its second sample at
    code 31, and cal_error there rose to 7.83% against 4.5%, where the
-   first sample gives 2.60% and tt and ff stay under 2.6%. The untrimmed
-   worst pixel at ss is 38.5% off the target, beyond the trim's 35%. The
-   trimmed p95 mismatch at ss fell from 1.82 and 1.98% to 1.58 and 1.71%.
-   Not yet fixed. Restoring the mid-code gain to the charge of a period
-   (19 input units instead of 20) would bring the nominal pixel back to
-   the middle of the trim range; it needs the mirror array redrawn and
-   every row run again.
+   first sample gave 2.60% and tt and ff stayed under 2.6%. The untrimmed
+   worst pixel at ss was 38.5% off the target, beyond the trim's 35%. The
+   input diode now has 19 units instead of 20, which raises the mid-code
+   gain from 2.2 to 2.32 and moves the nominal pixel at tt from code 16.7
+   to 14.3 (whole bench), so the slow pixels at ss are back inside the
+   trim range. cal_error at ss is 2.19% and 2.01%, with the untrimmed
+   worst at 27.1% and 29.9% (signoff sim of the model bench at ss). The
+   trimmed p95 mismatch rose from 1.14 and 1.09% to 1.26 and 1.24% at tt
+   and from 1.58 and 1.71% to 1.73 and 1.72% at ss, because the nominal
+   pixel now calibrates where a code is a larger share of the gain. The
+   odd input group needs three dummies in the array, so the drawn pixel
+   grew to 156.95 x 80.91 um.
 
 Reference and selector
 ----------------------
@@ -502,9 +507,14 @@ Settling judged at the mirror's output
    measured curve takes 110.5 us (clean-clone CI run, tt, first sample).
 
 Time-out of the model bench at ss
-   At ss a characterised pixel takes about 75 s of CPU against 40 s at
-   tt, so a run of 16 pixels takes about 21 minutes on a core of its own.
-   In the clean-clone CI run the bench's 20-minute time-out stopped both ss
-   samples while other simulations loaded the machine. The time-out is now
-   25 minutes, the most a single CI run may take, and the characterisation
-   is the part of CI to cut.
+   At ss a characterised pixel took about 95 s of CPU against 45 s at tt,
+   so a run of 16 pixels overran the bench's 25-minute time-out beside
+   other simulations (signoff sim at ss with two samples). Two thirds of
+   it went into the operating points at all 32 codes, where nearly every
+   code change fell back to gmin stepping. The mirror's branches add, so
+   the bench now measures six codes that set one branch more at each step
+   (0, 16, 24, 28, 30 and 31) and sums the branches for the other codes.
+   At ss the chain and a sweep of all 32 codes agreed within 1e-4 of the
+   mid-code gain, and the operating points took 8 s instead of 63 s. A run
+   of 16 pixels now takes about 15 CPU minutes at tt and at ss (signoff sim
+   of two samples a corner, with eight simulations on eight cores).

@@ -12,7 +12,7 @@ OUTPUT = Path(globals().get("output", ROOT / "build/gds/macula_pixel.gds"))
 UNIT_W = 0.15
 UNIT_L = 40.0
 MIRROR_GATE = "pd"
-MIRROR_GROUPS = {"pd": 20, "vmem": 28, "branch0": 1, "branch1": 2, "branch2": 4, "branch3": 8, "branch4": 16}
+MIRROR_GROUPS = {"pd": 19, "vmem": 28, "branch0": 1, "branch1": 2, "branch2": 4, "branch3": 8, "branch4": 16}
 CENTRE_ROWS = 3
 
 # mirror floorplan, in um along a unit from its drain column toward the vmem wire

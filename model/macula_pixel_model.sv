@@ -46,7 +46,7 @@ module macula_pixel_model (
 
     initial begin
         for (int c = 0; c < 32; c++)
-            gain[c] = 2.2 * (28.0 + c) / 44.0;
+            gain[c] = (28.0 + c) / 19.0;
         req_n = 1'b1;
         #1;
         i_pd_na = (i_pd_start_na > 0.0) ? i_pd_start_na : 1e-6;

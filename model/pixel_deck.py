@@ -62,15 +62,17 @@ Iref avdd iref 6n
 Rref avdd iref 100G
 Cref iref 0 100f
 
-* The code follows one swept source through kit buffers in Gray order, so that one dc sweep steps
-* through every code with one bit changing at a time and each operating point continues from the one
-* before. Sweep index i gives code i xor i/2.
-Vcode code 0 24
-Bcode0 code0_in 0 v={dvdd}*(floor((v(code)+1.01)/2)-2*floor((v(code)+1.01)/4))
-Bcode1 code1_in 0 v={dvdd}*(floor((v(code)+2.01)/4)-2*floor((v(code)+2.01)/8))
-Bcode2 code2_in 0 v={dvdd}*(floor((v(code)+4.01)/8)-2*floor((v(code)+4.01)/16))
-Bcode3 code3_in 0 v={dvdd}*(floor((v(code)+8.01)/16)-2*floor((v(code)+8.01)/32))
-Bcode4 code4_in 0 v={dvdd}*(floor((v(code)+16.01)/32)-2*floor((v(code)+16.01)/64))
+* The code follows one swept source through kit buffers along a chain that sets one more bit at each
+* step, MSB first, so that one dc sweep holds codes 0, 16, 24, 28, 30 and 31 and each operating point
+* continues from the one before. The mirror's branches add, so these six codes give every code's gain;
+* at ss a sweep of all 32 codes took eight times as long, mostly in gmin stepping at each code change,
+* and agreed with the sum of the branches within 1e-4 of the mid-code gain.
+Vcode code 0 1
+Bcode0 code0_in 0 v={dvdd}*(v(code) > 4.5 ? 1 : 0)
+Bcode1 code1_in 0 v={dvdd}*(v(code) > 3.5 ? 1 : 0)
+Bcode2 code2_in 0 v={dvdd}*(v(code) > 2.5 ? 1 : 0)
+Bcode3 code3_in 0 v={dvdd}*(v(code) > 1.5 ? 1 : 0)
+Bcode4 code4_in 0 v={dvdd}*(v(code) > 0.5 ? 1 : 0)
 Xb_code0 code0 code0_in dvdd 0 sg13g2_buf_1
 Xb_code1 code1 code1_in dvdd 0 sg13g2_buf_1
 Xb_code2 code2 code2_in dvdd 0 sg13g2_buf_1
@@ -127,12 +129,14 @@ Brelease release 0 v=max(v(release_time),v(release_held))
 PD_GUESSES = (0.38, 0.33, 0.43)
 
 
-def gray(index):
-    return index ^ (index >> 1)
+# codes of the sweep, in its order
+CHAIN = (0, 16, 24, 28, 30, 31)
 
 
 def sweep_index(code):
-    return next(index for index in range(32) if gray(index) == code)
+    if code not in CHAIN:
+        raise ValueError(f"code {code} is not on the sweep's chain {CHAIN}")
+    return CHAIN.index(code)
 
 
 def threshold_lines(code, current):
@@ -179,19 +183,12 @@ def points_control(settle):
         "alter vhold dc = $&mid",
         "echo \"# held $&mid\" > held.dat",
         "",
-        "* membrane current at every code, down the codes at 6 nA and up them at 1 nA",
-        f"alter iphoto dc = {HIGH:g}",
-        "dc vcode 31 0 -1",
-        "wrdata gain_high.dat i(vheld)",
-        "destroy all",
-        "alter vcode dc = 0",
-        f"dc iphoto {HIGH:g} {LOW:g} {(LOW - HIGH) / 10:g}",
+        "* membrane current at the codes of the chain, at 6 nA and 1 nA",
+        f"dc iphoto {HIGH:g} {LOW:g} {LOW - HIGH:g} vcode 0 {len(CHAIN) - 1} 1",
+        "wrdata gains.dat i(vheld) v(code)",
         "destroy all",
         f"alter iphoto dc = {LOW:g}",
-        "dc vcode 0 31 1",
-        "wrdata gain_low.dat i(vheld)",
-        "destroy all",
-        "alter vcode dc = 31",
+        f"alter vcode dc = {sweep_index(16)}",
         "",
         "* reference into pd at 1 nA, the selector's gate rising",
         "alter vref_en dc = $&high",

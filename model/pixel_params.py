@@ -46,6 +46,41 @@ def mirror(points):
     return slope, at_low - slope * low
 
 
+def chain_points(currents, membrane, indices):
+    """Slope and offset of the membrane current at each code of the sweep's chain, from its record: two
+    photocurrents at each step."""
+    from pixel_deck import CHAIN, HIGH, LOW
+    steps = len(CHAIN)
+    if len(currents) != 2 * steps:
+        raise ValueError(f"the chain sweep holds {len(currents)} points, expected {2 * steps}")
+    measured = {}
+    for step, code in enumerate(CHAIN):
+        pair = range(2 * step, 2 * step + 2)
+        if any(indices[index] != step for index in pair):
+            raise ValueError(f"the chain sweep does not hold step {step} at points {pair[0]} and {pair[1]}")
+        found = sorted(currents[index] for index in pair)
+        if any(abs(value / wanted - 1) > 1e-6 for value, wanted in zip(found, (LOW, HIGH))):
+            raise ValueError(f"the chain sweep's currents at step {step} are not {LOW:g} and {HIGH:g} A")
+        measured[code] = mirror([(currents[index], membrane[index]) for index in pair])
+    return measured
+
+
+def superposed(measured):
+    """Slope and offset at all 32 codes as the base's plus those of each branch that the code joins,
+    each branch taken from the step of the chain that sets its bit."""
+    from pixel_deck import CHAIN
+    base = measured[CHAIN[0]]
+    parts = {}
+    for before, after in zip(CHAIN, CHAIN[1:]):
+        bit = (after ^ before).bit_length() - 1
+        parts[bit] = [later - earlier for later, earlier in zip(measured[after], measured[before])]
+    if sorted(parts) != list(range(5)):
+        raise ValueError(f"the chain {CHAIN} does not set each bit once")
+    figures = [[base[place] + sum(parts[bit][place] for bit in range(5) if code >> bit & 1) for place in (0, 1)]
+               for code in range(CODES)]
+    return [slope for slope, _ in figures], [offset for _, offset in figures]
+
+
 def dark_and_leak(slopes, offsets):
     """Least-squares split of the offsets into a part that scales with the code's gain (a pd current
     mirrored with the photocurrent) and a constant part (a current out of the membrane)."""
@@ -168,19 +203,14 @@ def settle_time(times, ratios, start):
 
 def instance(points, firing, vdd, settled):
     """Parameters of a pixel from its two decks' folders, in nA, ns and fC."""
-    from pixel_deck import HIGH, LOW, DARK, FIRE, SETTLE_START, gray
-    records = []
-    for name, order in (("gain_low.dat", range(CODES)), ("gain_high.dat", range(CODES - 1, -1, -1))):
-        indices, currents = read_trace(f"{points}/{name}", 1)
-        if indices != [float(index) for index in order]:
-            raise ValueError(f"{points}/{name}: the sweep does not hold its 32 codes in order")
-        by_code = [0.0] * CODES
-        for index, current in zip(indices, currents):
-            by_code[gray(int(index))] = current
-        records.append(by_code)
-    low, high = records
-    slopes, offsets = zip(*(mirror([(LOW, at_low), (HIGH, at_high)]) for at_low, at_high in zip(low, high)))
-    dark, leak, residual = dark_and_leak(slopes, offsets)
+    from pixel_deck import LOW, DARK, FIRE, SETTLE_START
+    currents, membrane, indices = read_trace(f"{points}/gains.dat", 2)
+    try:
+        measured = chain_points(currents, membrane, indices)
+    except ValueError as problem:
+        raise ValueError(f"{points}/gains.dat: {problem}") from None
+    dark, leak, residual = dark_and_leak(*zip(*measured.values()))
+    slopes, _ = superposed(measured)
 
     vthr = read_threshold(points, vdd / 2)
 

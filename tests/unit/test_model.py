@@ -39,6 +39,44 @@ class Mirror(unittest.TestCase):
         with self.assertRaises(ValueError):
             pixel_params.dark_and_leak([2.2] * 32, [1e-12] * 32)
 
+    def chain_record(self, order):
+        base, bits = 1.2, [0.05, 0.1, 0.2, 0.4, 0.8]
+        dark, leak = 5e-12, -8e-12
+        truth = [base + sum(bits[bit] for bit in range(5) if code >> bit & 1) for code in range(32)]
+        currents, membrane, indices = [], [], []
+        for step, code in enumerate(pixel_deck.CHAIN):
+            for current in order:
+                currents.append(current)
+                membrane.append(truth[code] * (current + dark) - leak)
+                indices.append(float(step))
+        return truth, currents, membrane, indices
+
+    def test_chain_gives_every_code_in_either_current_order(self):
+        for order in ((pixel_deck.HIGH, pixel_deck.LOW), (pixel_deck.LOW, pixel_deck.HIGH)):
+            truth, currents, membrane, indices = self.chain_record(order)
+            measured = pixel_params.chain_points(currents, membrane, indices)
+            self.assertEqual(sorted(measured), [0, 16, 24, 28, 30, 31])
+            slopes, offsets = pixel_params.superposed(measured)
+            for code in range(32):
+                self.assertAlmostEqual(slopes[code], truth[code], places=9)
+                self.assertAlmostEqual(offsets[code] * 1e12, truth[code] * 5 + 8, places=6)
+            dark, leak, _ = pixel_params.dark_and_leak(*zip(*measured.values()))
+            self.assertAlmostEqual(dark * 1e12, 5.0, places=6)
+            self.assertAlmostEqual(leak * 1e12, -8.0, places=6)
+
+    def test_garbled_chain_fails(self):
+        _, currents, membrane, indices = self.chain_record((pixel_deck.HIGH, pixel_deck.LOW))
+        with self.assertRaisesRegex(ValueError, "holds 11 points"):
+            pixel_params.chain_points(currents[:-1], membrane[:-1], indices[:-1])
+        swapped = indices[2:4] + indices[:2] + indices[4:]
+        with self.assertRaisesRegex(ValueError, "does not hold step 0"):
+            pixel_params.chain_points(currents, membrane, swapped)
+        wrong = [2e-9 if current == pixel_deck.LOW else current for current in currents]
+        with self.assertRaisesRegex(ValueError, "currents at step 0"):
+            pixel_params.chain_points(wrong, membrane, indices)
+        with self.assertRaisesRegex(ValueError, "not on the sweep's chain"):
+            pixel_deck.sweep_index(17)
+
     def test_branches(self):
         base, bits = 1.4, [0.05, 0.1, 0.2, 0.4, 0.81]
         gains = [base + sum(bits[bit] for bit in range(5) if code >> bit & 1) for code in range(32)]

@@ -70,13 +70,13 @@ Further figures of the pixel and the row, from the same CI run:
 
 The charge of a period is within 10% of tt at each corner, and the kick swings rail to rail. The whole bench starts pd0 at its 6 nA level, as after a reset that meets the integration rule, and pixel 0 then runs a 6 nA period of 4.67 us at tt (row_agreement in signoff/pending). The untrimmed spread at tt over 32 seeds was 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst, run before the top reset switch was gated by ack). `make crossings` on an earlier drawing of the pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
 
-The drawn pixel (doc/macula_pixel_layout.png) measures 157.0 x 78.8 um (macula_pixel.area_um2 = 12360) and passes DRC, LVS and the C-only extraction, and signoff ends SIGNOFF PASS for it. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. The four planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min; a mirror unit's drain on the wrong branch in the drawing alone fails LVS; the MSB branch's join and dump gates swapped fails model_agreement (4.45% at tt); and the request toggles cleared by rst_n again fail logic_reset.
+The drawn pixel (doc/macula_pixel_layout.png) measures 157.0 x 80.9 um (macula_pixel.area_um2 = 12699) and passes DRC, LVS and the C-only extraction, and signoff ends SIGNOFF PASS for it. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. The four planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min; a mirror unit's drain on the wrong branch in the drawing alone fails LVS; the MSB branch's join and dump gates swapped fails model_agreement (4.45% at tt); and the request toggles cleared by rst_n again fail logic_reset.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (20 input, 28 + 1..16 output), each trim unit with its own join and dump switch, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches, the upper one closed only while vout and ack are both high |
+| macula_pixel | ip/macula_pixel.spice | trim mirror of 6 um2 units (19 input, 28 + 1..16 output), each trim unit with its own join and dump switch, 100 fF membrane and 20 fF feedback cap_cmim, first inverter starved at 20 nA and boosted twenty-fold during the reset, regenerative second stage, kick driver, open-drain request after the kick, reset source under two switches, the upper one closed only while vout and ack are both high |
 | macula_bias | ip/macula_bias.spice | self-cascoded stack for iref, mirrors that set vbn_starve (20 nA a unit) and vrefr (160 nA in its diode, 104 to 133 nA in a pixel unit over the corners, ten units reset a pixel) |
 | macula_refsel | ip/macula_refsel.spice | cascoded 1:1 NMOS copy of iref, output cut and pull-up under ref_en, eight steering switches |
 | macula_row | ip/macula_row.spice | eight pixels, bias and selector, with estimated wire loads (a parent, included by the benches) |
@@ -124,7 +124,7 @@ The row model (model/) is a real-number SystemVerilog pixel around the real macu
 
 | Parameter | Taken from | Spread in the drawn rows |
 |---|---|---|
-| g(code), as the base and the five branches | operating points of 16 pixels over 32 codes at 6 nA and at 1 nA | each branch's share and the total drawn from the 16 |
+| g(code), as the base and the five branches | operating points of 16 pixels at 6 nA and at 1 nA at codes 0, 16, 24, 28, 30 and 31, which set one branch more at each step | each branch's share and the total drawn from the 16 |
 | Q at 6 nA and code 16 | steady firing of the 16 pixels | drawn from the 16 |
 | t_dead | the same runs | drawn from the 16 |
 | change of Q with the code | steady firing of one pixel at code 0 | none |
@@ -190,7 +190,7 @@ CI runs `bash .ci/run`, which checks the tools, builds from source and calls `ma
 | reference | bias, selector, pixel | current into the selected pd (reference_current) and the diodes' smallest margin over 4 UT (diode_margin) |
 | idle | row | iavdd_ua with the after-done levels applied as static inputs, clock stopped |
 | pd_settle | pixel, bias, selector | settle_us of pd from dark to 6 nA, judged at the pin (design bench, no row) |
-| model | pixel, bias, selector; 16 pixels, each in a deck of its own with a mismatch seed of its own | characterises the pixel at the corner (gain per code from operating points, charge and dead time from steady firing, leakage, the mirror output's settling on one instance), then calibrates 200 rows drawn from those spreads through macula_cal in Icarus: mismatch_p95_pct, mismatch_median_pct, untrimmed_p95_pct, untrimmed_median_pct, cal_time_ms, cal_error_pct, untrimmed_error_pct |
+| model | pixel, bias, selector; 16 pixels, each in a deck of its own with a mismatch seed of its own | characterises the pixel at the corner (the base's and each branch's gain from operating points at six codes, charge and dead time from steady firing, leakage, the mirror output's settling on one instance), then calibrates 200 rows drawn from those spreads through macula_cal in Icarus: mismatch_p95_pct, mismatch_median_pct, untrimmed_p95_pct, untrimmed_median_pct, cal_time_ms, cal_error_pct, untrimmed_error_pct |
 | model_agree | pixel, bias, selector | error_pct, the largest difference between the model and the extracted pixel on the 1 nA rate at codes 0, 16 and 31, with the model characterised at 6 nA and from operating points |
 | logic | macula_cal in Icarus, around the row model and alone | failures of the self-checking testbench, reset_unknowns of the reset test |
 | flow | stock OpenROAD flow on sg13g2_stdcell, slow and fast corners, 5% derate | violations, setup_slack_ns, hold_slack_ns |
