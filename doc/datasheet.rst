@@ -134,8 +134,9 @@ receiver                                          acknowledges each request, whi
                                                   holds until acknowledged
 trim, sel, ref_en                                 dvdd levels, shifted to avdd
                                                   inside the blocks
-target                                            183 counts, a nominal pixel at
-                                                  code 16 at tt
+target                                            183 counts, which a nominal pixel
+                                                  meets near code 14 at tt, 17 at
+                                                  ss and 10 at ff
 ================================================= =================================
 
 The reset and SETTLE follow from the settling of the mirror's output after a
@@ -152,15 +153,11 @@ Electrical characteristics
 --------------------------
 
 The table below is signoff's own (spec/table.md), copied from the clean-clone
-CI run on commit f1bd6d7, on the pixel before its top reset switch was gated
-by ack. The README's results hold the figures of the present pixel, and the
-table and the curves are to be drawn again from a complete CI run. It gives the worst figure of each row over the
+CI run on commit af02f54. It gives the worst figure of each row over the
 corners and mismatch samples, where it lies, and the least and greatest
 values. Every pixel figure is from the extracted pixel, with the bias and the
 selector as schematics, which signoff's status calls "on the schematic". The
-model's rows read "not measured" there because both samples at ss stopped at
-the 20-minute time-out that the model bench then had. The model's figures at
-every corner are in the second table.
+model's figures at every corner are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -176,75 +173,75 @@ every corner are in the second table.
      - Status
    * - rate mismatch (std/mean) of the eight pixels at 1 nA after calibration, 95th percentile of 200 model rows
      - at most 1.5
-     -  
+     - 1.7309
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - ss_1v08_0c sample 1
+     - 0.9455
+     - 1.7309
+     - missed
    * - median of the same 200 model rows
      - at most 0.75
-     -  
+     - 1.1667
      - %
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - ss_1v08_0c sample 1
+     - 0.683
+     - 1.1667
+     - missed (stretch)
    * - rate mismatch of the same rows at mid code, printed beside the trimmed figure
      - no limit
-     -  
+     - 4.4022
      - %
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - tt_1v20_27c sample 1
+     - 3.1235
+     - 4.6955
+     - measured (stretch)
    * - median untrimmed mismatch of the same rows
      - no limit
-     -  
+     - 2.9721
      - %
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - tt_1v20_27c sample 1
+     - 2.1625
+     - 3.1629
+     - measured (stretch)
    * - calibration of all eight pixels, from reset release to done, worst of 200 model rows
      - at most 1.5
-     -  
+     - 1.8591
      - ms
-     -  
-     -  
-     -  
-     - not measured
+     - ss_1v08_0c sample 2
+     - 1.8439
+     - 1.8591
+     - missed
    * - largest distance of any calibrated pixel from the target period, worst of 200 model rows
      - at most 4.5
-     -  
+     - 2.3301
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - tt_1v20_27c sample 1
+     - 1.7693
+     - 2.3301
+     - met
    * - largest distance from the target period at mid code, printed beside the trimmed figure
      - no limit
-     -  
+     - 17.41
      - %
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - tt_1v20_27c sample 1
+     - 15.637
+     - 29.888
+     - measured (stretch)
    * - the whole circuit with its logic makes the first pixel's first trim decision, from reset release
      - at most 35
-     - 20.351
-     - us
-     - tt_1v20_27c
-     - 20.351
-     - 20.351
-     - met on the schematic
-   * - the same at every corner
-     - at most 35
-     - 20.351
+     - 19.851
      - us
      - tt_1v20_27c
      - 19.851
-     - 20.351
+     - 19.851
+     - met on the schematic
+   * - the same at every corner
+     - at most 35
+     - 19.851
+     - us
+     - tt_1v20_27c
+     - 19.351
+     - 19.851
      - met on the schematic
    * - the first trim decision and its count agree with the row model's prediction at the same corner (1 = agree)
      - at least 1
@@ -264,27 +261,27 @@ every corner are in the second table.
      - not measured
    * - rate at 1 nA and mid code, within 25% of the typical-corner mean of 41.67 kHz (24 us), fixed-seed mismatch run
      - at least 31.25, at most 52.08
-     - 36.277
+     - 36.559
      - kHz
-     - ss_1v08_0c sample 5
-     - 36.277
-     - 46.067
+     - ss_1v08_0c sample 1
+     - 36.559
+     - 44.724
      - met on the schematic
    * - largest distance of the rate from a straight-line fit, 100 pA to 10 nA
      - at most 5
-     - 6.7948
+     - 6.8158
      - %
      - ss_1v08_0c
-     - 0.5689
-     - 6.7948
+     - 0.3745
+     - 6.8158
      - missed on the schematic
    * - the same from 30 pA to 10 nA at 27 C
      - at most 5
-     - 4.7187
+     - 4.4165
      - %
      - tt_1v20_27c
-     - 4.7187
-     - 4.7187
+     - 4.4165
+     - 4.4165
      - met on the schematic (stretch)
    * - request edge, 10 to 90%, into the 200 fF receiver at 100 pA input
      - at most 10
@@ -296,11 +293,11 @@ every corner are in the second table.
      - met on the schematic
    * - acknowledge-driven reset, from acknowledge rising to the request driver releasing
      - at most 50
-     - 41.85
+     - 45.4
      - ns
      - ss_1v08_0c
-     - 22.18
-     - 41.85
+     - 25.31
+     - 45.4
      - met on the schematic
    * - a request stays asserted until it is acknowledged (1 = held through a late acknowledge)
      - at least 1
@@ -312,35 +309,35 @@ every corner are in the second table.
      - met on the schematic
    * - smallest rise of the rate from one trim code to the next, as a share of the mid-code rate
      - at least 1
-     - 2.2563
+     - 2.2576
      - %
      - ff_1v32_70c
-     - 2.2563
-     - 2.2698
+     - 2.2576
+     - 2.2701
      - met on the schematic
    * - largest rise of the rate from one trim code to the next, as a share of the mid-code rate
      - at most 3.5
-     - 2.275
+     - 2.2744
      - %
-     - tt_1v20_27c
-     - 2.2638
-     - 2.275
+     - ss_1v08_0c
+     - 2.2641
+     - 2.2744
      - met on the schematic
    * - analog supply current, all pixels at 1 nA after done, clock stopped, with the pixels firing out of step
      - at most 0.6
-     - 0.46345
+     - 0.4688
      - uA
      - tt_1v20_27c
-     - 0.46345
-     - 0.46345
+     - 0.4688
+     - 0.4688
      - met on the schematic
    * - model and transistors on the 1 nA rate at codes 0, 16 and 31, largest difference
      - at most 2
-     - 0.7914
+     - 0.6568
      - %
      - tt_1v20_27c
-     - 0.3319
-     - 0.7914
+     - 0.415
+     - 0.6568
      - met
    * - self-checking bench of the calibration logic around the row model
      - at most 0
@@ -384,96 +381,95 @@ every corner are in the second table.
      - met
    * - own budget: membrane crossing the threshold to the kick, steady periods at 10 nA
      - at most 80
-     - 687.85
+     - 690.63
      - ns
      - ss_1v08_0c
-     - 306.05
-     - 687.85
+     - 305.93
+     - 690.63
      - missed on the schematic
    * - own budget: vout leaving avss to the kick at 100 pA
      - at most 80
-     - 534.29
+     - 591.46
      - ns
      - ss_1v08_0c
-     - 76.21
-     - 534.29
+     - 77.93
+     - 591.46
      - missed on the schematic
    * - own budget: firing, acknowledge and reset, steady periods at 10 nA
      - at most 150
-     - 752.13
+     - 758.5
      - ns
      - ss_1v08_0c
-     - 350.11
-     - 752.13
+     - 353.14
+     - 758.5
      - missed on the schematic
    * - own budget: peak of the node that drives Cfb over avdd, before ack rises
      - at least 0.95
-     - 1.0044
+     - 1.0047
      -  
      - ff_1v32_70c
-     - 1.0044
-     - 1.0063
+     - 1.0047
+     - 1.0066
      - met on the schematic
    * - own budget: spread of the 6 nA to 1 nA rate ratio over the mismatch samples, through which calibration at 6 nA carries over to 1 nA
      - at most 0.005
-     - 0.0063155
+     - 0.0063096
      -  
      - tt_1v20_27c, sigma/mean of 8 samples
-     - 0.0063155
-     - 0.0063155
+     - 0.0063096
+     - 0.0063096
      - missed on the schematic
    * - own budget: mirror gain at mid code at 100 pA, 1 nA and 10 nA, largest less smallest over their mean
      - at most 3
-     - 40.806
+     - 38.695
      - %
      - ff_1v32_70c
-     - 0.52647
-     - 40.806
+     - 0.35794
+     - 38.695
      - missed on the schematic
    * - own budget: current into the membrane held at mid ramp beyond the mirrored photocurrent, at 5 pA
      - at least -10, at most 10
-     - 122.71
+     - 123.51
      - pA
      - ff_1v32_70c
-     - 3.4366
-     - 122.71
+     - 3.3402
+     - 123.51
      - missed on the schematic
    * - own budget: reference current into the selected pd against 6 nA
      - at least -3, at most 3
-     - 3.7738
+     - 3.7695
      - %
      - ff_1v32_70c
-     - 0.15737
-     - 3.7738
+     - 0.15697
+     - 3.7695
      - missed on the schematic
    * - own budget: smallest drain voltage of a bias or reference diode over 4 UT
      - at least 0
-     - 20.854
+     - 20.853
      - mV
      - ff_1v32_70c
-     - 20.854
+     - 20.853
      - 94.357
      - met on the schematic
 
 Row model, trimmed beside untrimmed (model bench, two mismatch samples at each
-corner; tt and ff from the CI run, ss from ``signoff sim`` on the same commit
-with a 25-minute time-out):
+corner, from the same CI run):
 
 ============================== ================ ================ ================
 Figure                         tt_1v20_27c      ss_1v08_0c       ff_1v32_70c
 ============================== ================ ================ ================
-mismatch p95, trimmed          1.35, 1.35%      1.82, 1.98%      1.04, 1.01%
-mismatch p95, mid code         3.62, 2.78%      4.26, 3.06%      3.18, 3.38%
-mismatch median, trimmed       0.90, 0.93%      1.25, 1.29%      0.77, 0.73%
-mismatch median, mid code      2.48, 1.96%      2.91, 2.12%      2.17, 2.34%
-calibration time, worst        1.845, 1.842 ms  1.853, 1.876 ms  1.847, 1.845 ms
-worst pixel to target, trimmed 2.20, 1.83%      1.77, 2.85%      1.91, 1.86%
-worst pixel to target, mid     15.6, 16.6%      26.9, 31.9%      18.6, 16.1%
+mismatch p95, trimmed          1.26, 1.24%      1.73, 1.72%      0.95, 0.98%
+mismatch p95, mid code         4.40, 3.60%      4.70, 4.16%      4.44, 3.12%
+mismatch median, trimmed       0.85, 0.80%      1.17, 1.16%      0.72, 0.68%
+mismatch median, mid code      2.97, 2.46%      3.16, 2.86%      3.10, 2.16%
+calibration time, worst        1.844, 1.845 ms  1.851, 1.859 ms  1.845, 1.848 ms
+worst pixel to target, trimmed 2.33, 1.82%      2.19, 2.01%      1.99, 1.77%
+worst pixel to target, mid     17.4, 15.6%      27.1, 29.9%      19.7, 15.8%
 ============================== ================ ================ ================
 
 The specification's limits are a p95 of 1.5%, a calibration time of 1.5 ms
 and a worst pixel within 4.5%. The trimmed mismatch misses at ss, where the
-present pixel's dead time (about 900 ns, spread 54 to 60 ns) does not carry
+present pixel's dead time (about 900 ns, spread 48 to 50 ns) does not carry
 from the 6 nA trim to 1 nA, and the calibration time misses at every corner,
 because SETTLE must cover the pd node's slow settling.
 
@@ -499,16 +495,16 @@ bias and selector as schematics.
 .. figure:: datasheet_mismatch.png
 
    Rate mismatch at 1 nA of the 200 model rows at mid code and after
-   calibration, from the first mismatch sample at each corner (model; tt
-   and ff from the CI run, ss from ``signoff sim`` on the same commit).
+   calibration, from the first mismatch sample at each corner (model).
    The dashed line is the 1.5% limit on the p95.
 
 .. figure:: datasheet_calibration.png
 
    The start of calibration at tt on transistors (whole): pixel 0 fires on
    the reference, the first spike after reset release is discarded, four
-   periods are counted and the first decision sets the trial bit 3. The
-   lit pixel 1 is ignored.
+   periods are counted, and the first decision clears bit 4, because the
+   count of 176 lies under the target less half a code, and sets the trial
+   bit 3. Pixel 1, lit at 1 nA, does not fire within this window.
 
 Layout
 ------

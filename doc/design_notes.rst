@@ -285,10 +285,12 @@ Calibration error at ss after the gated reset switch
    gain from 2.2 to 2.32 and moves the nominal pixel at tt from code 16.7
    to 14.3 (whole bench), so the slow pixels at ss are back inside the
    trim range. cal_error at ss is 2.19% and 2.01%, with the untrimmed
-   worst at 27.1% and 29.9% (signoff sim of the model bench at ss). The
-   trimmed p95 mismatch rose from 1.14 and 1.09% to 1.26 and 1.24% at tt
-   and from 1.58 and 1.71% to 1.73 and 1.72% at ss, because the nominal
-   pixel now calibrates where a code is a larger share of the gain. The
+   worst at 27.1% and 29.9% (clean-clone CI run on commit af02f54). The
+   trimmed p95 mismatch rose from 1.14 and 1.09% to 1.26 and 1.24% at tt,
+   from 1.58 and 1.71% to 1.73 and 1.72% at ss and from 0.93 and 0.90% to
+   0.95 and 0.98% at ff, as the nominal pixel now calibrates where a code
+   is a larger share of the gain. The mirror gain at 100 pA rose against
+   that at 10 nA, and mirror_gain_spread at tt went from 4.9% to 6.1%. The
    odd input group needs three dummies in the array, so the drawn pixel
    grew to 156.95 x 80.91 um.
 

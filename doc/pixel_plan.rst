@@ -12,9 +12,9 @@ Mirror
 Every mirror device is the same unit, sg13_lv_pmos w=0.15 um, l=40 um. The input
 is a plain diode of 19 units and the output a base of 28 units plus binary
 branches of 1 to 16 units, so the mid-code gain is 44/19 = 2.32. The gain
-follows the measured charge of a period of the drawn pixel, about 53 fC at tt,
-so that a nominal pixel calibrates near code 16 at tt and the slowest pixels
-at ss stay inside the trim range. Each trim unit
+follows the measured charge of a period of the drawn pixel, about 53 fC at tt.
+A nominal pixel then calibrates near code 14 at tt, 17 at ss and 10 at ff
+(whole bench), which leaves the slowest pixels at ss inside the trim range. Each trim unit
 is steered between vmem and a dump node loaded by a long PMOS by its own pair of
 switches at its drain, so the wiring that gathers a branch across the array
 never reaches vmem. The switch gates are driven by inverters on avdd. A level-shifted input (a PMOS source follower from pd to the gate line

@@ -15,28 +15,28 @@ macula-trim is a self-calibrating row of eight integrate-and-fire photopixels fo
 
 ## Results
 
-Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. Unless a row names another run, the figures come from the clean-clone CI run on commit 1041837 (`bash .ci/run` with CI=true and an empty HOME, beside other simulations). That run ended SIGNOFF FAIL for macula and SIGNOFF PASS for macula_pixel. Its whole bench stopped at ss on a too small timestep and now integrates with trap, so the whole figures come from `signoff sim signoff/macula.toml whole` with trap at each corner. Every model run there stopped at the bench's 25-minute time-out (ci_time in signoff/pending), so the model's figures come from `signoff sim` of the model bench on commit 26835fe with the time-out lifted in a local copy of the configuration. cal_error misses at ss in the second sample (7.83%), where the pixel's larger charge of a period leaves 14 of its 1600 pixels at code 31, the top of the trim range.
+Every pixel row runs on the extracted pixel (layout/macula_pixel.py, C-only extraction), with the bias and the selector from their schematics. signoff's table labels these rows "on the schematic", because the row's other blocks are schematics. The figures come from the clean-clone CI run on commit af02f54 (`bash .ci/run` with CI=true and an empty HOME), unless a row names another run. That run ended SIGNOFF OPEN for macula, with every failure on the pending list, and SIGNOFF PASS for macula_pixel.
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| rate_mismatch, p95 of 200 rows at 1 nA | at most 1.5% | 1.14%, 1.09% (tt), 1.58%, 1.71% (ss), 0.93%, 0.90% (ff), two mismatch samples each | model, extracted pixel | missed at ss, the dead time's spread |
-| rate_mismatch_median (stretch) | at most 0.75% | 0.78%, 0.78% (tt), 1.12%, 1.15% (ss), 0.71%, 0.64% (ff) | model | printed |
-| rate_mismatch_untrimmed, p95 at mid code | printed | 3.10%, 4.10% (tt), 3.48%, 4.49% (ss), 2.80%, 4.10% (ff) | model | printed |
-| cal_time, worst of 200 rows | at most 1.5 ms | 1.840, 1.831 ms (tt), 1.879, 1.896 ms (ss), 1.856, 1.846 ms (ff) | model | missed, SETTLE covers the slow pd settling |
-| cal_error, worst pixel against the target period | at most 4.5% | 2.09%, 1.83% (tt), 2.60%, 7.83% (ss), 2.51%, 1.74% (ff) | model | missed at ss in the second sample |
-| cal_error_untrimmed, at mid code | printed | 20.7%, 23.3% (tt), 31.4%, 38.5% (ss), 13.3%, 16.0% (ff) | model | printed |
-| model_agreement, 1 nA rate at codes 0, 16, 31 | at most 2% | 0.65% (tt), 0.40% (ss), 0.50% (ff) | model against extracted, model_agree | met |
-| first_decision_tt, first_decision | at most 35 us | 22.15 us (tt), 21.35 us (ss), 17.35 us (ff) | extracted, whole (signoff sim with trap) | met |
+| rate_mismatch, p95 of 200 rows at 1 nA | at most 1.5% | 1.26%, 1.24% (tt), 1.73%, 1.72% (ss), 0.95%, 0.98% (ff), two mismatch samples each | model, extracted pixel | missed at ss, the dead time's spread |
+| rate_mismatch_median (stretch) | at most 0.75% | 0.85%, 0.80% (tt), 1.17%, 1.16% (ss), 0.72%, 0.68% (ff) | model | printed |
+| rate_mismatch_untrimmed, p95 at mid code | printed | 4.40%, 3.60% (tt), 4.70%, 4.16% (ss), 4.44%, 3.12% (ff) | model | printed |
+| cal_time, worst of 200 rows | at most 1.5 ms | 1.844, 1.845 ms (tt), 1.851, 1.859 ms (ss), 1.845, 1.848 ms (ff) | model | missed, SETTLE covers the slow pd settling |
+| cal_error, worst pixel against the target period | at most 4.5% | 2.33%, 1.82% (tt), 2.19%, 2.01% (ss), 1.99%, 1.77% (ff) | model | met |
+| cal_error_untrimmed, at mid code | printed | 17.4%, 15.6% (tt), 27.1%, 29.9% (ss), 19.7%, 15.8% (ff) | model | printed |
+| model_agreement, 1 nA rate at codes 0, 16, 31 | at most 2% | 0.66% (tt), 0.42% (ss), 0.65% (ff) | model against extracted, model_agree | met |
+| first_decision_tt, first_decision | at most 35 us | 19.85 us (tt), 19.35 us (ss), 19.45 us (ff) | extracted, whole | met |
 | first_decision_model | agrees (1) | not built | whole | pending |
 | bias_stability | at least 45 degrees | not built | bias_loop | pending |
-| untrimmed_rate | 31.25 to 52.08 kHz | 35.6 to 42.4 kHz (tt), 34.7 to 42.5 kHz (ss), 37.6 to 43.8 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met |
-| linearity | at most 5% | 3.39% (tt), 6.65% (ss), 0.34% (ff) | extracted, pixel_lin | missed at ss |
-| linearity_30p (stretch) | at most 5% | 4.46% (tt) | extracted, pixel_lin30 | met |
-| request_edge | at most 10 ns | 0.44 ns (ss) | extracted, pixel_edge | met |
-| reset_time | at most 50 ns | 34.8 ns (tt), 45.3 ns (ss), 25.3 ns (ff) | extracted, pixel_edge | met |
+| untrimmed_rate | 31.25 to 52.08 kHz | 37.8 to 43.2 kHz (tt), 36.6 to 43.3 kHz (ss), 40.4 to 44.7 kHz (ff), eight mismatch samples each | extracted, pixel_rate | met |
+| linearity | at most 5% | 3.40% (tt), 6.82% (ss), 0.37% (ff) | extracted, pixel_lin | missed at ss |
+| linearity_30p (stretch) | at most 5% | 4.42% (tt) | extracted, pixel_lin30 | met |
+| request_edge | at most 10 ns | 0.45 ns (ss) | extracted, pixel_edge | met |
+| reset_time | at most 50 ns | 34.8 ns (tt), 45.4 ns (ss), 25.3 ns (ff) | extracted, pixel_edge | met |
 | request_hold | held (1) over a 30 us wait | 1 (tt, ss, ff) | extracted, pixel_edge | met |
-| trim_step_min, trim_step_max | 1% to 3.5% | 2.253 to 2.274% | extracted, trim | met |
-| supply_current | at most 0.6 uA | 0.465 uA, with the pixels firing out of step | extracted, idle | met |
+| trim_step_min, trim_step_max | 1% to 3.5% | 2.258 to 2.274% | extracted, trim | met |
+| supply_current | at most 0.6 uA | 0.469 uA, with the pixels firing out of step | extracted, idle | met |
 | logic_bench | no failure | 11 failures, every one a calibration of 1.71 to 1.83 ms | logic | missed, SETTLE covers the slow pd settling |
 | logic_reset | no unknown output | 0 | logic | met |
 | flow_violations | none | 0 | flow | met |
@@ -46,13 +46,13 @@ The project's own budget rows, from the pixel's plan:
 
 | Row | Budget | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| firing_time_10n, threshold to the kick at 10 nA | at most 80 ns | 505 ns | 701 ns | 313 ns | missed |
-| firing_time_100p, vout leaving avss to the kick | at most 80 ns | 387 ns | 563 ns | 78 ns | missed at tt and ss |
-| dead_time at 10 nA | at most 150 ns | 561 ns | 768 ns | 360 ns | missed |
+| firing_time_10n, threshold to the kick at 10 nA | at most 80 ns | 500 ns | 691 ns | 306 ns | missed |
+| firing_time_100p, vout leaving avss to the kick | at most 80 ns | 420 ns | 591 ns | 78 ns | missed at tt and ss |
+| dead_time at 10 nA | at most 150 ns | 557 ns | 759 ns | 353 ns | missed |
 | kick_swing over avdd before ack | at least 0.95 | 1.01 | 1.01 | 1.00 | met |
-| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.68% | 1.12% | 0.36% | missed at tt and ss (signoff judges the statistic at tt; ss and ff are computed from the same run's eight ratios) |
-| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 4.9% | 0.49% | 40.9% | missed at tt and ff |
-| vmem_dark, membrane current beyond the mirrored 5 pA | within 10 pA | 15.9 pA | 3.6 pA | 122.1 pA | missed at tt and ff |
+| ratio_spread, sigma/mean of the 6 nA to 1 nA ratio, eight samples | at most 0.5% | 0.63% | 1.08% | 0.31% | missed at tt and ss (signoff judges the statistic at tt; ss and ff are computed from the same run's eight ratios) |
+| mirror_gain_spread at 100 pA, 1 nA, 10 nA | at most 3% | 6.1% | 0.36% | 38.7% | missed at tt and ff |
+| vmem_dark, membrane current beyond the mirrored 5 pA | within 10 pA | 15.4 pA | 3.3 pA | 123.5 pA | missed at tt and ff |
 | reference_current into the selected pd | within 3% | +0.29% | +0.16% | +3.77% (its operating point converged only through the transient fallback) | missed at ff |
 | diode_margin over 4 UT | at least 0 | 80.7 mV | 94.4 mV | 20.9 mV | met |
 
@@ -60,15 +60,15 @@ Further figures of the pixel and the row, from the same CI run:
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | Source |
 |---|---|---|---|---|
-| charge of a steady period at 10 nA, q_fc | 52.7 fC | 57.2 fC | 47.9 fC | pixel_edge |
-| membrane capacitance, cmem_ff | 200 fF | 212 fF | 190 fF | pixel_edge |
+| charge of a steady period at 10 nA, q_fc | 52.6 fC | 57.1 fC | 47.8 fC | pixel_edge |
+| membrane capacitance, cmem_ff | 198 fF | 210 fF | 189 fF | pixel_edge |
 | firing threshold (100 pA ramp) | 831 mV | 644 mV | 1041 mV | pixel_edge |
-| charge at 6 nA and code 16, 16 pixels | 54.9, 54.5 fC | 54.6, 54.2 fC | 53.2, 52.6 fC | model, two samples |
-| t_dead at 6 nA, mean and sigma of 16 pixels | 674 ns, 29 ns | 933 ns, 48 ns | 418 ns, 15 ns | model, first sample |
-| mirror output settled to 0.3% from dark | 109.5, 110.8 us | 108.4, 104.2 us | 100.6, 107.7 us | model, one pixel a sample |
-| whole bench, first count (target 183) and code needed | 186, 16.7 | 197, 19.4 | 168, 12.4 | whole (signoff sim with trap) |
+| charge at 6 nA and code 16, 16 pixels | 54.8, 54.1 fC | 54.5, 53.8 fC | 53.1, 52.4 fC | model, two samples |
+| t_dead at 6 nA, mean and sigma of 16 pixels | 660 ns, 29 ns | 913 ns, 50 ns | 412 ns, 15 ns | model, first sample |
+| mirror output settled to 0.3% from dark | 111.5, 112.3 us | 111.9, 108.2 us | 100.6, 106.7 us | model, one pixel a sample |
+| whole bench, first count (target 183) and code needed | 176, 14.3 | 188, 17.2 | 158, 10.0 | whole |
 
-The charge of a period is within 10% of tt at each corner, and the kick swings rail to rail. The whole bench starts pd0 at its 6 nA level, as after a reset that meets the integration rule, and pixel 0 then runs a 6 nA period of 4.67 us at tt (row_agreement in signoff/pending). The untrimmed spread at tt over 32 seeds was 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst, run before the top reset switch was gated by ack). `make crossings` on an earlier drawing of the pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
+The charge of a period is within 10% of tt at each corner, and the kick swings rail to rail. The whole bench starts pd0 at its 6 nA level, as after a reset that meets the integration rule, and pixel 0 then runs a 6 nA period of 4.41 us at tt (row_agreement in signoff/pending). The untrimmed spread at tt over 32 seeds was 4.20% one sigma with every device and 3.26% without the bias, against a 2.5% aim (make spread, doc/untrimmed_spread.rst, run before the top reset switch was gated by ack). `make crossings` on an earlier drawing of the pixel passed 25 of 33 runs, and the 8 pixel_edge runs miss the firing and dead-time budgets above (doc/crossings.rst). Every unmet row is listed in signoff/pending.
 
 The drawn pixel (doc/macula_pixel_layout.png) measures 157.0 x 80.9 um (macula_pixel.area_um2 = 12699) and passes DRC, LVS and the C-only extraction, and signoff ends SIGNOFF PASS for it. Every trim unit has its own join and dump switch at its drain, so no code-dependent wiring reaches the membrane. The four planted faults are caught: one MSB unit steered by bit 3, drawn and netlisted alike, fails trim_step_min; a mirror unit's drain on the wrong branch in the drawing alone fails LVS; the MSB branch's join and dump gates swapped fails model_agreement (4.45% at tt); and the request toggles cleared by rst_n again fail logic_reset.
 
@@ -205,24 +205,24 @@ The pixel benches run with trap at reltol 1e-4, abstol 1 fA and a charge toleran
 
 ### CPU time
 
-CI runs the two configurations one after the other, each on every core (JOBS, default nproc), and then prints each bench's runs and CPU time (scripts/cputime.py) from the time line that every run prints: ngspice's `rusage time` in a deck, and the CPU time of its child processes in a command bench. The clean-clone run on commit ef75c10 took 1662 s on 8 cores (exit 0) and printed:
+CI runs the two configurations one after the other, each on every core (JOBS, default nproc), and then prints each bench's runs and CPU time (scripts/cputime.py) from the time line that every run prints: ngspice's `rusage time` in a deck, and the CPU time of its child processes in a command bench. The clean-clone run on commit af02f54 took 2150 s on 8 cores (exit 0) and printed:
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| model | 6 | 83.5 | 18.2 |
-| whole | 3 | 21.1 | 7.9 |
-| pixel_rate | 24 | 15.2 | 0.8 |
-| flow | 1 | 8.7 | 8.7 |
-| fault fault_circuit_model (model_agree) | 3 | 6.6 | 2.9 |
-| model_agree | 3 | 6.5 | 2.5 |
-| pixel_lin | 3 | 5.5 | 1.9 |
-| idle | 1 | 4.4 | 4.4 |
-| pixel_edge (both configurations) | 4 | 4.1 | 1.1 |
-| pixel_lin30 | 1 | 2.8 | 2.8 |
-| reference, trim, mirror | 9 | 2.1 | 0.6 |
-| fault fault_circuit (trim), fault fault_logic (logic), logic | 5 | 1.0 | 0.3 |
-| total | | 161.6 | |
+| model | 6 | 93.6 | 16.8 |
+| pixel_rate | 24 | 20.6 | 1.1 |
+| whole | 3 | 17.7 | 6.9 |
+| flow | 1 | 13.0 | 13.0 |
+| model_agree | 3 | 9.8 | 3.5 |
+| fault fault_circuit_model (model_agree) | 3 | 9.7 | 3.7 |
+| pixel_lin | 3 | 9.4 | 3.2 |
+| pixel_edge (both configurations) | 4 | 8.9 | 2.3 |
+| idle | 1 | 6.0 | 6.0 |
+| pixel_lin30 | 1 | 5.0 | 5.0 |
+| reference, trim, mirror | 9 | 2.5 | 0.6 |
+| fault fault_circuit (trim), fault fault_logic (logic), logic | 5 | 1.9 | 0.7 |
+| total | | 197.9 | |
 
-CI is therefore over its 150 core-minutes, mostly in the model's characterisation (ci_time in signoff/pending). An earlier clean-clone run on commit f1bd6d7, beside other simulations, took 2146 s and stopped both ss runs of the model bench at the 20-minute time-out then set.
+CI is therefore over its 30 minutes and its 150 core-minutes, mostly in the model's characterisation (ci_time in signoff/pending). The same benches took 161.6 core-minutes in the clean-clone run on commit ef75c10, when the flow took 8.7 core-minutes against 13.0 here, so the machine's speed moves the total by a fifth or more.
 
 Open rows and parts that are not built yet are listed in signoff/pending, which CI prints.
