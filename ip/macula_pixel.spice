@@ -1,9 +1,10 @@
 .subckt macula_pixel avdd avss pd ack req_n vbn_starve vrefr trim0 trim1 trim2 trim3 trim4
 
 * mirror input, 19 units
-* 19 input units against 44 at mid code give a gain of 2.32, which puts the nominal pixel with its
-* 53 fC charge of a period near mid code at tt and leaves the slow pixels at ss inside the trim
-* range. Fewer units would raise the diode's drain voltage at 100 pA.
+* 19 input units against 44 at mid code give a gain of 2.32. With the 53 fC charge of a period the
+* nominal pixel then calibrates near code 14 at tt, 17 at ss and 10 at ff, which keeps the slowest
+* pixels at ss inside the trim range. Each unit's larger current also widens the diode's source-drain
+* voltage at 100 pA.
 XMin1 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u $ 6 um2 unit, narrow and long for the least current at zero gate voltage, still about 1.7 pA at ff and 70 C
 XMin2 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u
 XMin3 pd pd avdd avdd sg13_lv_pmos w=0.15u l=40u

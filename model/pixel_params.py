@@ -65,20 +65,19 @@ def chain_points(currents, membrane, indices):
     return measured
 
 
-def superposed(measured):
-    """Slope and offset at all 32 codes as the base's plus those of each branch that the code joins,
-    each branch taken from the step of the chain that sets its bit."""
+def code_sums(base, branches):
+    """Value at each code: the base's plus that of every branch the code joins, branches by bit."""
+    return [base + sum(branches[bit] for bit in range(5) if code >> bit & 1) for code in range(CODES)]
+
+
+def chain_gains(slopes):
+    """Gain at every code from the gains at the chain's codes, each branch taken from the step that
+    sets its bit."""
     from pixel_deck import CHAIN
-    base = measured[CHAIN[0]]
-    parts = {}
+    branches = [0.0] * 5
     for before, after in zip(CHAIN, CHAIN[1:]):
-        bit = (after ^ before).bit_length() - 1
-        parts[bit] = [later - earlier for later, earlier in zip(measured[after], measured[before])]
-    if sorted(parts) != list(range(5)):
-        raise ValueError(f"the chain {CHAIN} does not set each bit once")
-    figures = [[base[place] + sum(parts[bit][place] for bit in range(5) if code >> bit & 1) for place in (0, 1)]
-               for code in range(CODES)]
-    return [slope for slope, _ in figures], [offset for _, offset in figures]
+        branches[(after ^ before).bit_length() - 1] = slopes[after] - slopes[before]
+    return code_sums(slopes[CHAIN[0]], branches)
 
 
 def dark_and_leak(slopes, offsets):
@@ -210,7 +209,7 @@ def instance(points, firing, vdd, settled):
     except ValueError as problem:
         raise ValueError(f"{points}/gains.dat: {problem}") from None
     dark, leak, residual = dark_and_leak(*zip(*measured.values()))
-    slopes, _ = superposed(measured)
+    slopes = chain_gains({code: slope for code, (slope, _) in measured.items()})
 
     vthr = read_threshold(points, vdd / 2)
 

@@ -2,6 +2,8 @@
 import math
 import random
 
+from pixel_params import branches, code_sums
+
 CODES = 32
 PIXELS = 8
 SCALARS = ("q_fc", "t_dead_ns", "i_dark_na", "i_leak_na")
@@ -22,7 +24,6 @@ def mean_sigma(values):
 def branch_shares(gains):
     """Gain at code 31 and the share of it that the base and each trim branch carry, from the 32 codes by
     least squares."""
-    from pixel_params import branches
     solution, residual = branches(gains)
     total = sum(solution)
     return total, [value / total for value in solution], residual
@@ -51,8 +52,7 @@ def draw_pixel(spreads, chance, i_ref_na):
     shares = [chance.gauss(*spreads[name]) for name in BRANCHES]
     total = chance.gauss(*spreads["gain31"])
     scale = total / sum(shares)
-    pixel["gain"] = [scale * (shares[0] + sum(shares[1 + bit] for bit in range(5) if (code >> bit) & 1))
-                     for code in range(CODES)]
+    pixel["gain"] = [scale * gain for gain in code_sums(shares[0], shares[1:])]
     pixel["i_ref_na"] = i_ref_na
     pixel["q_pd_fc"] = spreads["q_pd_fc"][0]
     pixel["i_pd_start_na"] = spreads["i_pd_start_na"][0]

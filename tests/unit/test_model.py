@@ -56,13 +56,16 @@ class Mirror(unittest.TestCase):
             truth, currents, membrane, indices = self.chain_record(order)
             measured = pixel_params.chain_points(currents, membrane, indices)
             self.assertEqual(sorted(measured), [0, 16, 24, 28, 30, 31])
-            slopes, offsets = pixel_params.superposed(measured)
+            gains = pixel_params.chain_gains({code: slope for code, (slope, _) in measured.items()})
             for code in range(32):
-                self.assertAlmostEqual(slopes[code], truth[code], places=9)
-                self.assertAlmostEqual(offsets[code] * 1e12, truth[code] * 5 + 8, places=6)
+                self.assertAlmostEqual(gains[code], truth[code], places=9)
             dark, leak, _ = pixel_params.dark_and_leak(*zip(*measured.values()))
             self.assertAlmostEqual(dark * 1e12, 5.0, places=6)
             self.assertAlmostEqual(leak * 1e12, -8.0, places=6)
+
+    def test_code_sums(self):
+        self.assertEqual(pixel_params.code_sums(1.0, [1, 2, 4, 8, 16]), [1.0 + code for code in range(32)])
+        self.assertEqual(pixel_params.code_sums(0.0, [0, 0, 0, 0, 3])[16:18], [3, 3])
 
     def test_garbled_chain_fails(self):
         _, currents, membrane, indices = self.chain_record((pixel_deck.HIGH, pixel_deck.LOW))
